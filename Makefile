@@ -1,0 +1,31 @@
+CONFIG := signoff/zanscr.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all dc tables loop test pytest signoff pending clean
+
+all: dc
+
+tables:
+	python3 design/gmid.py
+
+loop:
+	python3 design/loop.py --json build/loop.json
+
+dc:
+	signoff sim $(CONFIG) dc --corner tt --out build/signoff/dc_tt | grep -E '^\s*(density|density_target|density_err|ifs_na|offset_na|power_mw)\b|dc\.' || true
+
+pytest: tables loop
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

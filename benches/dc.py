@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Whole modulator at +300 nA DC, and the core's charge per clock with the ladder in place."""
+import os
+import sys
+
+import numpy as np
+
+from density import DensityError, ones_density, read_waveform
+from charge import NOMINAL_CODE, charge_per_clock, full_scale
+from spice import PERIOD, BenchError, corner, includes, run, supplies, trim_sources
+
+INPUT = 300e-9
+IIN_NA = "SIGNOFF_IIN_NA"      # set by the rows that run other input currents
+RESET_CYCLES = 5
+SETTLE = 32
+WINDOW = 256
+
+
+# WHOLE MODULATOR
+def modulator_deck(where, current, cycles, code=NOMINAL_CODE, step=None):
+    """step = (start, stop, current) adds a pulse of input current (the overload bench)."""
+    vdd = where.vdd
+    release = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9
+    stop = release + cycles * PERIOD + PERIOD
+    source = f"iel 0 iin dc {current:g}"
+    if step:
+        start, end, level = step
+        source = (f"iel 0 iin pwl(0 {current:g} {start:g} {current:g} {start + 1e-9:g} {level:g} "
+                  f"{end:g} {level:g} {end + 1e-9:g} {current:g})")
+    return release, f"""* zanscr whole modulator
+{includes(where)}
+{supplies(vdd)}
+{trim_sources(code, vdd)}
+vrst rst_s 0 pwl(0 {vdd} {release:g} {vdd} {release + 1e-9:g} 0)
+rrst rst_s rst 50
+{source}
+cel iin cell 5p
+rel iin cell 10meg
+vcell cell 0 0.9
+xdut vdd 0 iin vref ibias clk rst trim0 trim1 trim2 trim3 trim4 dout zanscr
+cdout dout 0 10f
+.options method=gear
+.tran 0.1n {stop:g}
+.control
+set wr_singlescale
+save v(clk) v(dout) i(vdd) i(vref) v(ibias) v(iin)
+run
+wrdata modulator.txt v(clk) v(dout)
+wrdata supply.txt i(vdd) i(vref) v(ibias) v(iin)
+.endc
+.end
+"""
+
+
+def average(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 10:
+        raise BenchError("too few points in the averaging window")
+    return np.trapz(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def supply_figures(where, start, stop):
+    data = np.loadtxt(where.folder / "supply.txt", ndmin=2)
+    if data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise BenchError("supply.txt is garbled")
+    time, ivdd, ivref, vbias, viin = data.T
+    power = where.vdd * average(time, -ivdd, start, stop) + 1.2 * average(time, -ivref, start, stop) \
+        + 10e-6 * average(time, vbias, start, stop)
+    leak = average(time, (viin - 0.9) / 10e6, start, stop)
+    return power, leak
+
+
+def main():
+    where = corner()
+    q_one, q_zero = charge_per_clock(where, NOMINAL_CODE)
+    ifs = full_scale(q_one, q_zero)
+    offset = (q_one + q_zero) / (2 * PERIOD)
+    if ifs <= 0:
+        raise BenchError(f"the DAC charge has the wrong sense: Q(D=1) = {q_one:.4g} C, Q(D=0) = {q_zero:.4g} C")
+
+    current = float(os.environ.get(IIN_NA, INPUT * 1e9)) * 1e-9
+    release, deck = modulator_deck(where, current, SETTLE + WINDOW)
+    _, _, seconds = run(where, "modulator", deck)
+    time, clk, dout = read_waveform(where.folder / "modulator.txt")
+    density, _ = ones_density(time, clk, dout, where.vdd, release, SETTLE, WINDOW)
+    target = 0.5 + current / (2 * ifs)
+    start = release + SETTLE * PERIOD
+    power, leak = supply_figures(where, start, start + WINDOW * PERIOD)
+    simulated = time[-1] * 1e6
+
+    print(f"input_na = {current * 1e9:.2f}")
+    print(f"density = {density:.5f}")
+    print(f"density_target = {target:.5f}")
+    print(f"density_err = {density - target:.5f}")
+    print(f"q_one_fc = {q_one * 1e15:.4f}")
+    print(f"q_zero_fc = {q_zero * 1e15:.4f}")
+    print(f"ifs_na = {ifs * 1e9:.2f}")
+    print(f"offset_na = {offset * 1e9:.3f}")
+    print(f"electrode_leak_na = {leak * 1e9:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"sim_us_per_cpu_minute = {simulated / (seconds / 60):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, DensityError) as error:
+        sys.exit(f"dc: {error}")

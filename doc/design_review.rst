@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on. The last column names the test or run that now covers each row, and says where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - C_R was charged between 0.6 V and VSS, so the plate on R_R always took its parasitic charge from the virtual ground with one sign. At 3 to 5 fF a plate the density at +300 nA came out 0.023 to 0.048 low.
+     - high
+     - Plate A is charged to VREF and plate B to the trim tap, so both plates swing about 0.3 V about 0.9 V and the parasitics only add gain.
+     - dc_density_tt and dc_density, and the offset that the dc bench prints from Q(D=1) and Q(D=0)
+   * - DR2
+     - A 31.25 fF unit spreads +16.9% and -15.2%, so at ff_hot with the capacitor low the top code gave 1.9 to 4.3% less than 750 nA.
+     - high
+     - C_R is one 62.5 fF unit and C_I is 40 such units. The centre V_FS is placed from the measured charge per clock so that the spread sits inside the trim range.
+     - ifs_trimmed at every corner with 10 samples, and the code that the trim bench prints
+   * - DR3
+     - res_generic_po mismatch is 12% over the square root of the area in um2. A 6 um2 trim unit gave a largest step of 1.08 to 1.11%.
+     - high
+     - Every trim unit has at least 200 um2, and the nominal step is 0.975%.
+     - trim_step, trim_span_down and trim_span_up at every corner with 10 samples
+   * - DR4
+     - VCM_X carries the input current. From a 34 kOhm divider it moved 10 mV at +300 nA and made the loop full scale 4.2% larger than the core's charge per clock.
+     - high
+     - One ladder of about 250 uA holds VCM_X within 1 kOhm. VCM_A and VCM_B come from the same tap through RC filters.
+     - dc_density, and the vfs bench, which prints the VCM_X source resistance
+   * - DR5
+     - The electrode had no return potential. Returned to ground, the 10 MOhm leaks 90 nA from the 0.9 V input.
+     - high
+     - The electrode returns to a 0.9 V bench node, and the benches print the current in the 10 MOhm.
+     - dc bench (electrode_leak_na)
+   * - DR6
+     - The plan fixed neither the comparator's orientation nor the DAC senses. A stable loop with the wrong sense gives 0.3 at +300 nA.
+     - medium
+     - D = 1 when V3 is below VCM_B. For D = 1, DAC1 removes C_R*V_FS, DAC2 injects into VG2 and DAC3 pulls from VG3.
+     - dc_density_tt, whose target is above 0.5 at +300 nA
+   * - DR7
+     - The CPU budget assumed 2.9 us of simulated time a minute. At 1 us a minute separate dc and agreement runs and 120 trim runs took 220 to 250 CPU minutes.
+     - high
+     - One dc bench runs the whole modulator once a corner. Trim runs are 10 cycles long. The README records the measured speed and the CI time.
+     - CI wall time in the README
+   * - DR8
+     - An untrimmed cap-low part has I_FS near 630 nA, so the tester's +-375 nA sits at or beyond the maximum stable amplitude.
+     - medium
+     - The tester measures at code 31, computes the code from the linear ladder and verifies it at that code.
+     - trim bench and tests/test_trim_code.py; the tester procedure on the model is not built yet
+   * - DR9
+     - Shorting C_I in reset raised OTA1's feedback factor to 1 and left about 22 degrees of phase margin.
+     - medium
+     - C_I is reset through about 30 kOhm of res_high_po.
+     - loop1_pm, whose bench prints the margin in normal and in reset mode
+   * - DR10
+     - A single-stage OTA on 40 uA driving a 63 kOhm integrator resistor has at most 30 dB of gain.
+     - medium
+     - Integrator resistors of 400 kOhm with DAC2 and DAC3 currents under 2 uA and capacitors near 250 fF.
+     - loop2 and loop3 benches, which print the gain
+   * - DR11
+     - res_high_po's temperature coefficient and the MIM edge term put R*C at +33 to +38% at ss_hot, outside the +-30% the loop design checked.
+     - medium
+     - design/loop.py checks the stable amplitude with every R*C and I/C product from -30% to +40%. Its out-of-band gain was lowered from 1.5 to 1.25 to hold -3.5 dBFS there.
+     - design/loop.py, which fails below -3.5 dBFS, run by make test
+   * - R2-1
+     - The plan's model has no output limits, so a modulator whose first integrator clips at -6 dBFS would still show a clean SNDR and a valid +-375 nA trim on the model. Negative currents were never run on transistors.
+     - high
+     - Whole-modulator density rows at +375 nA and -375 nA on transistors at both low-supply corners (dc_range). The model must take each integrator's output limits and gain against swing from block runs at the same corner.
+     - dc_range at ss_cold and ss_hot; the model part stands in signoff/pending until the model is built
