@@ -4,11 +4,14 @@ from spice import PERIOD, includes, run, supplies, trim_sources
 NOMINAL_CODE = 15               # untrimmed part
 TRIM_STEP = 0.00975             # nominal ladder step, share of the centre V_FS
 TRIM_CENTRE = 15.5
-CYCLES = 10
+CYCLES = 6
 
 
 def charge_deck(where, code, vdd=None, temp=None):
-    """D = 1 for five cycles, then D = 0 for five, forced through clockgen's Q/QB pins.
+    """D = 1 for half the cycles, then D = 0, forced through clockgen's Q/QB pins; the last cycle of each is measured.
+
+    Both plates of C_I are held at 0.9 V, so OTA1's drift moves no charge through C_I and the
+    current in viin is the DAC's alone.
 
     vdd and temp override the corner's, which holds the mismatch sample and process.
     """
@@ -28,6 +31,7 @@ rq q_s q 1k
 vqb qb_s 0 pwl(0 0 {switch:g} 0 {switch + 1e-9:g} {vdd})
 rqb qb_s qb 1k
 viin iin 0 0.9
+vv1 v1 0 0.9
 xbias vdd 0 ibias ib1 ib2 ib3 id2 id3 bias
 xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtap vcmx vcma vcmb ref_ladder
 xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb rsti rstib dout clockgen
@@ -55,4 +59,21 @@ def code_for(full_scale_at_top, target):
     """The code whose V_FS gives the target, from I_FS at code 31 and the linear ladder."""
     top = 1 + (31 - TRIM_CENTRE) * TRIM_STEP
     wanted = top * target / full_scale_at_top
-    return min(31, max(0, round(TRIM_CENTRE + (wanted - 1) / TRIM_STEP)))
+    return clip(round(TRIM_CENTRE + (wanted - 1) / TRIM_STEP))
+
+
+def code_between(first, second, target):
+    """The code for the target on the line through two measured (code, I_FS) points.
+
+    The plate parasitics make I_FS affine, not proportional, in V_FS, so the first guess from
+    code 31 alone is refined this way once it has been measured.
+    """
+    (code_a, current_a), (code_b, current_b) = first, second
+    if code_a == code_b or current_a == current_b:
+        return clip(code_a)
+    slope = (current_b - current_a) / (code_b - code_a)
+    return clip(round(code_a + (target - current_a) / slope))
+
+
+def clip(code):
+    return min(31, max(0, code))

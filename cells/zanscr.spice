@@ -14,7 +14,7 @@ xcore VDD VSS VREF VTAP VCMX VCMA IIN V1 RSTI RSTIB P1 P1B P2D P2DB P2X P2XB IB1
 
 * INTEGRATORS 2 AND 3
 xint2 VDD VSS V1 VG2 V2 VCMB RSTI RSTIB IB2 int_rc
-xint3 VDD VSS V2 VG3 V3 VCMB RSTI RSTIB IB3 int_rc INT3_PARAMS
+xint3 VDD VSS V2 VG3 V3 VCMB RSTI RSTIB IB3 int_rc cside=10.67 ; 234 fF
 
 * RETURN-TO-ZERO DACS
 * DAC3 gets the phase pairs swapped, so it pulls from VG3 when D = 1

@@ -32,3 +32,23 @@ def test_out_of_range_parts_clip():
 def test_full_scale_sense():
     assert charge.full_scale(37.5e-15, -37.5e-15) == pytest.approx(750e-9)
     assert charge.full_scale(-37.5e-15, 37.5e-15) < 0
+
+
+def test_refined_code_on_affine_part():
+    # I_FS = 26 nA per code + 330 nA: the proportional guess from code 31 is two codes off,
+    # the line through two measured points is exact
+    current = lambda code: 26e-9 * code + 330e-9
+    guess = charge.code_for(current(31), 750e-9)
+    assert abs(guess - 16) >= 1
+    assert charge.code_between((31, current(31)), (guess, current(guess)), 750e-9) == 16
+
+
+def test_refined_code_either_order():
+    current = lambda code: 20e-9 * code + 450e-9
+    assert charge.code_between((31, current(31)), (10, current(10)), 750e-9) == 15
+    assert charge.code_between((10, current(10)), (31, current(31)), 750e-9) == 15
+
+
+def test_refined_code_clips():
+    assert charge.code_between((31, 700e-9), (20, 600e-9), 750e-9) == 31
+    assert charge.code_between((31, 1100e-9), (0, 900e-9), 750e-9) == 0
