@@ -56,7 +56,7 @@ def average(time, values, start, stop):
     keep = (time >= start) & (time <= stop)
     if keep.sum() < 10:
         raise BenchError("too few points in the averaging window")
-    return np.trapz(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
 def supply_figures(where, start, stop):

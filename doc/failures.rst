@@ -7,3 +7,73 @@ Loop unstable within the component spread
 -----------------------------------------
 
 With the planned out-of-band gain of 1.5, design/loop.py found no stable DC input at all once the integrator R*C products were 30% low and the DAC2 and DAC3 I/C products 30% low or 40% high. The loop filter's higher gain at high frequency then outruns the inner feedback paths. We lowered the out-of-band gain to 1.25, which keeps a stable amplitude of 0.68 of full scale (-3.35 dBFS) over the whole spread and costs 7 dB of peak SQNR (86 dB at -6 dBFS), far above the noise floor.
+
+SCR-DAC gates too weak at mid-rail
+----------------------------------
+
+The first phi2 gates were standard-threshold transmission gates. At ss_cold with 1.7 V a 2/4 um gate measured 45.6 kOhm at 0.9 V, because the PMOS threshold is near 1 V and both devices carry body effect. Tying the PMOS wells to the source side brought it to 13 kOhm, still about 40% of R_R, and the plates ended phi2 6.4 mV short of settled (time constant 5.7 ns against the planned 2 ns). We moved every phi2 gate, and the phi1 gate to VREF, to the kit's low-threshold devices with wells on the rails. This gives 3.9 to 7 kOhm at 0.9 V at ss_cold (design/size_scr.py). Wider standard gates were tried first and were worse, because their junctions load the plates and the R_R node.
+
+SCR-DAC offset from gate channel charge
+---------------------------------------
+
+With low-threshold 2/4 um gates the core's charge-per-clock run gave an offset of +26 nA at tt. The PMOS channel charge of the gate on the R_R side is released into R_R at the end of phi2 whatever the bit, so it adds the same charge every cycle. Its PMOS is four times the NMOS gate area, so the two halves do not cancel. An NMOS-only gate gave -42 nA, and half-size dummies only halved it. We sized the PMOS for balance, and 2/2 um gives +6 nA at tt (n2/p1 gave -4 nA at tt and -13 nA at ss_cold).
+
+Charge per clock 12% above C_R*V_FS
+-----------------------------------
+
+The first core gave 42 fC per clock at V_FS = 0.6 V, not 37.5 fC. The plate on R_R starts at VTAP or VREF and ends at the virtual ground, so its parasitic (about 15 fF of gate junctions and wire) adds Cp*(V_FS - 0.3 V) to every transfer. I_FS is then affine, not proportional, in V_FS. We moved the ladder's centre V_FS from 0.600 to 0.542 V, which puts the typical part near 750 nA at code 15, and the tester procedure now refines its first code on the line through two measured codes.
+
+DAC settling in the first core
+------------------------------
+
+Wide 6/16 um phi2 gates gave 49 fC per clock at tt instead of 37.5, a settling time constant of 5.2 ns and an offset of 23 nA, with a large kick on the R_R node at turn-off. They were replaced by small gates, as in the two entries above.
+
+No operating point in the first-integrator loop bench
+-----------------------------------------------------
+
+With only C_I in the feedback, V1 had no defined DC level and sat at 0.44 V in the first loop run. The loop1 and noise benches now set the DC point with a bench inductor from V1 to IIN, which is open at every frequency of interest.
+
+No headroom for a simple OTA in integrators 2 and 3
+---------------------------------------------------
+
+The kit's pfet_01v8 needs about 1.12 V of gate drive at tt, more at ss. A PMOS-input pair cannot work at a 0.9 V common mode, and an NMOS pair with a PMOS diode load has almost no headroom at 1.7 V. The integrator OTA is a folded cascode instead, with its cascode bias from a replica below 200 kOhm of res_high_po.
+
+Starved tail in the folded cascode
+----------------------------------
+
+The fold sources gave 11 uA instead of 20 because a 1.81 um replica mirrored badly into a 29 um device (narrow-width effect). The tail starved and the fold nodes fell to 0.1 V. The fold sources and cascodes are now built from fingers equal to their replicas.
+
+Reset switch left on in the integrator loop bench
+-------------------------------------------------
+
+``alter vrstb dc={vdd}`` inside ``.control`` does not evaluate the parameter, so RSTB went low and the reset PMOS put about 60 kOhm across C. The gain read 22.7 dB. The bench now passes the level through ``.csparam``.
+
+Integrator gain measured wrongly
+--------------------------------
+
+The ratio of voltages at the injection point during voltage injection is not the OTA gain, and a whole integrator 3 as load, whose DC loop was closed only by an inductor, had no virtual ground at 1 kHz and read 68 to 77 dB. The loop2 bench now drives from VIN and takes -v(out)/v(vg), with integrator 3 held in reset and its VG at 0.9 V.
+
+Ladder centre moved the wrong way
+---------------------------------
+
+The IR-drop correction in design/size_ladder.py had the wrong sign, so the centre came out at 0.5975 V. The DAC pushes current into VTAP and raises it, so the string must sit lower. The script was corrected.
+
+Uneven trim steps
+-----------------
+
+With 10 um tree switches at ss_cold the steps ran from 0.9775 to 0.984% because the switch resistance depends on the code and carries the 750 nA from the DAC. The switches are now 20 um wide. When the centre V_FS moved to 0.542 V the taps rose to 0.74 V, where a standard NMOS with 1.7 V on its gate is nearly off at ss_cold, so the tree uses low-threshold NMOS switches.
+
+Comparator hysteresis and kickback
+----------------------------------
+
+With the NAND SR latch driven straight from the StrongARM outputs, its input capacitance depended on the stored state, which gave more than 1 mV of hysteresis and a wrong first decision at ss_cold. An inverter pair now buffers each side. With 4 um input devices each input took 3 to 4 fC per clock edge, and because the VCMB and V3 impedances differ, this became more than 1 mV of differential error. The input pair is now 1 um wide with a compensating NMOS on each input, which leaves under 0.1 fC.
+
+DAC2 and DAC3 current mismatch
+------------------------------
+
+Plain L = 4 um mirrors gave -1.07% between injected and pulled current at tt, because the mirror devices sit at different drain voltages (0.6, 0.74 and 0.9 V). Self-cascode NMOS and a wider PMOS brought it to -0.78%. A longer PMOS (L = 8 um) made it worse.
+
+Charge-per-clock run spoiled by OTA1 drift
+------------------------------------------
+
+The first charge-per-clock deck held only the virtual ground with a source. OTA1's output then drifted by 0.14 V in 250 ns through its offset, and C_I carried 1.4 uA into the source, so Q(D=1) and Q(D=0) came out with the same sign. The deck now holds both plates of C_I at 0.9 V, so the current in the source is the DAC's alone.
