@@ -12,7 +12,7 @@ loop:
 	python3 design/loop.py --json build/loop.json
 
 dc:
-	signoff sim $(CONFIG) dc --corner tt --out build/signoff/dc_tt | grep -E '^\s*(density|density_target|density_err|ifs_na|offset_na|power_mw)\b|dc\.' || true
+	signoff sim $(CONFIG) dc --corner tt --out build/signoff/dc_tt | grep -E '^dc tt:|^row (dc_density_tt|power)\b'
 
 pytest: tables loop
 	python3 -m pytest -q tests

@@ -1,4 +1,3 @@
-* zanscr top level
 .subckt zanscr VDD VSS IIN VREF IBIAS CLK RST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT
 
 * BIAS AND REFERENCES

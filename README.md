@@ -23,7 +23,36 @@ zanscr is a current-input continuous-time sigma-delta modulator, a hard macro in
 
 A positive input current ramps V1 down, V2 up and V3 down, and D = 1 when V3 is below VCMB. For D = 1 the SCR-DAC removes C_R·V_FS from the first virtual ground, DAC2 injects into VG2 and DAC3 pulls from VG3, so the ones density is 0.5 + I/(2·I_FS). The quantizer decides on the rising edge of CLK, every DAC acts in the second half of the clock, and DOUT is read on the falling edge of CLK.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from one run of `.ci/run` in a clean clone of commit ea7f71f on 2026-12-22 (`signoff run signoff/zanscr.toml`, 8 cores), and every one is from the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and the model rows are not measured because the model is not built yet. The worst value over the row's corners is given, with where it occurred.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| dc_density_tt, ones density error at +300 nA | within +-0.02 | +0.0080 | tt | schematic |
+| dc_density, the same at every corner | within +-0.02 | +0.0091 | ss_cold (ff_hot -0.0001) | schematic |
+| dc_range, the same at +375 nA and -375 nA | within +-0.02 | +0.0121 | ss_cold, -375 nA | schematic |
+| power | at most 4 mW | 0.94 mW | tt | schematic |
+| ifs_trimmed, 10 mismatch samples | within +-1.5% | -1.32% | ss_cold, sample 9 | schematic (the row asks for the extracted core) |
+| ifs_untrimmed, printed | none | -12.0% to +13.5% | all corners | schematic |
+| trim_step | at most 1.0% | 0.993% | ss_hot, sample 7 | schematic |
+| trim_span_down | at most -15% | -15.07% | tt, sample 6 | schematic |
+| trim_span_up | at least 15% | 15.06% | tt, sample 6 | schematic |
+| noise, estimate from .noise plus the SCR-DAC's sampled kT/C | at most 250 pA | 72 pA | ss_hot | schematic (the row asks for the extracted core) |
+| loop1_ugf, normal mode | at least 15 MHz | 25.2 MHz | ss_hot | schematic |
+| loop1_pm, normal mode | at least 55 deg | 75.0 deg | ff_hot | schematic |
+| loop2_pm | at least 55 deg | 70.2 deg | tt | schematic |
+| loop3_pm | at least 55 deg | 70.4 deg | tt | schematic |
+| overload_recovery (stretch) | at most 100 cycles | 68 cycles | tt | schematic |
+| comparator_delay | at most 2 ns | 1.10 ns | ss_cold | schematic |
+| phase_gap | at least 0.5 ns | 0.69 ns | ff_hot | schematic |
+| dac_rz_match | within +-2% | -1.23% | ss_cold | schematic |
+| sndr, model_agreement, dynamic_range | see the lock | not measured | | model not built |
+| counter_bench, counter_reset, flow_setup, flow_hold, flow_routing | see the lock | not measured | | counter not built |
+
+The loop1 bench also prints the reset-mode margin, which was at least 71 deg at every corner in the same run. The charge-per-clock runs of the dc bench in that run gave a full scale of 754 nA at tt at the untrimmed code 15, and a DAC offset of -0.9 nA at tt, -16 nA at ss_cold, -12 nA at ss_hot and +17 nA at ff_hot. That offset comes from gate charge released into R_R and is larger than the plan's budget of 8 nA, although every density row holds. The tightest binding margin is ifs_trimmed at ss_cold, where every sample loses about 1% between the tester's 27 C and 1.8 V and the corner's 0 C and 1.7 V.
+
+The open items, which CI prints, are in signoff/pending. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures.rst.
 
 ## Ports
 
@@ -52,7 +81,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
 
-CI_TIME_PLACEHOLDER
+The same CI run took 14 minutes of wall time on 8 cores and 83 CPU minutes in all. The whole-modulator deck ran at 2.5 to 2.8 us of simulated time per CPU minute (the dc bench's sim_us_per_cpu_minute at the four corners), so each dc point takes about 6 CPU minutes. On a 2-core machine we estimate about 45 minutes for CI, which is inside the 120-minute limit.
 
 ## Repository
 
