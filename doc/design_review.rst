@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on. The last column names the test or run that now covers each row, and says where that part is not built yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR11
      - res_high_po's temperature coefficient and the MIM edge term put R*C at +33 to +38% at ss_hot, outside the +-30% the loop design checked.
      - medium
-     - design/loop.py checks the stable amplitude with every R*C and I/C product from -30% to +40%. Its out-of-band gain was lowered from 1.5 to 1.25 to hold -3.5 dBFS there.
+     - design/loop.py checks the stable amplitude with every R*C and I/C product from -30% to +40%. Its out-of-band gain was lowered from 1.5 to 1.25, which holds -3.35 dBFS there as the script prints.
      - design/loop.py, which fails below -3.5 dBFS, run by make test
    * - R2-1
      - The plan's model has no output limits, so a modulator whose first integrator clips at -6 dBFS would still show a clean SNDR and a valid +-375 nA trim on the model. Negative currents were never run on transistors.

@@ -1,27 +1,27 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while designing, with its cause and the fix that was made. Unless an entry names another run, its figures come from scratch ngspice runs of the block alone at the named corner, made while sizing and not kept.
 
 Loop unstable within the component spread
 -----------------------------------------
 
-With the planned out-of-band gain of 1.5, design/loop.py found no stable DC input at all once the integrator R*C products were 30% low and the DAC2 and DAC3 I/C products 30% low or 40% high. The loop filter's higher gain at high frequency then outruns the inner feedback paths. We lowered the out-of-band gain to 1.25, which keeps a stable amplitude of 0.68 of full scale (-3.35 dBFS) over the whole spread and costs 7 dB of peak SQNR (86 dB at -6 dBFS), far above the noise floor.
+With the planned out-of-band gain of 1.5, design/loop.py (run by hand on the plan's values) found no stable DC input at all once the integrator R*C products were 30% low and the DAC2 and DAC3 I/C products 30% low or 40% high. The loop filter's higher gain at high frequency then outruns the inner feedback paths. We lowered the out-of-band gain to 1.25, which keeps a stable amplitude of 0.68 of full scale (-3.35 dBFS) over the whole spread and costs 7 dB of peak SQNR (86 dB at -6 dBFS), far above the noise floor. These figures are printed by design/loop.py, which `make test` runs.
 
 SCR-DAC gates too weak at mid-rail
 ----------------------------------
 
-The first phi2 gates were standard-threshold transmission gates. At ss_cold with 1.7 V a 2/4 um gate measured 45.6 kOhm at 0.9 V, because the PMOS threshold is near 1 V and both devices carry body effect. Tying the PMOS wells to the source side brought it to 13 kOhm, still about 40% of R_R, and the plates ended phi2 6.4 mV short of settled (time constant 5.7 ns against the planned 2 ns). We moved every phi2 gate, and the phi1 gate to VREF, to the kit's low-threshold devices with wells on the rails. This gives 3.9 to 7 kOhm at 0.9 V at ss_cold (design/size_scr.py). Wider standard gates were tried first and were worse, because their junctions load the plates and the R_R node.
+The first phi2 gates were standard-threshold transmission gates. At ss_cold with 1.7 V a 2/4 um gate measured 45.6 kOhm at 0.9 V, because the PMOS threshold is near 1 V and both devices carry body effect. Tying the PMOS wells to the source side brought it to 13 kOhm, still about 40% of R_R, and the plates ended phi2 6.4 mV short of settled (time constant 5.7 ns against the planned 2 ns). We moved every phi2 gate, and the phi1 gate to VREF, to the kit's low-threshold devices with wells on the rails. This gives 3.9 to 7 kOhm at 0.9 V at ss_cold, as design/size_scr.py prints from its own sweeps. Wider standard gates were tried first and were worse, because their junctions load the plates and the R_R node.
 
 SCR-DAC offset from gate channel charge
 ---------------------------------------
 
-With low-threshold 2/4 um gates the core's charge-per-clock run gave an offset of +26 nA at tt. The PMOS channel charge of the gate on the R_R side is released into R_R at the end of phi2 whatever the bit, so it adds the same charge every cycle. Its PMOS is four times the NMOS gate area, so the two halves do not cancel. An NMOS-only gate gave -42 nA, and half-size dummies only halved it. We sized the PMOS for balance, and 2/2 um gives +6 nA at tt (n2/p1 gave -4 nA at tt and -13 nA at ss_cold).
+With low-threshold 2/4 um gates the core's charge-per-clock deck (the one that benches/charge.py writes, run by hand with each gate variant) gave an offset of +26 nA at tt. The PMOS channel charge of the gate on the R_R side is released into R_R at the end of phi2 whatever the bit, so it adds the same charge every cycle. Its PMOS is four times the NMOS gate area, so the two halves do not cancel. An NMOS-only gate gave -42 nA, and half-size dummies only halved it. We sized the PMOS for balance, and 2/2 um gives +6 nA at tt (n2/p1 gave -4 nA at tt and -13 nA at ss_cold).
 
 Charge per clock 12% above C_R*V_FS
 -----------------------------------
 
-The first core gave 42 fC per clock at V_FS = 0.6 V, not 37.5 fC. The plate on R_R starts at VTAP or VREF and ends at the virtual ground, so its parasitic (about 15 fF of gate junctions and wire) adds Cp*(V_FS - 0.3 V) to every transfer. I_FS is then affine, not proportional, in V_FS. We moved the ladder's centre V_FS from 0.600 to 0.542 V, which puts the typical part near 750 nA at code 15, and the tester procedure now refines its first code on the line through two measured codes.
+The first core gave 42 fC per clock at V_FS = 0.6 V, not 37.5 fC, in a scratch transient of the core with phases from bench sources. The plate on R_R starts at VTAP or VREF and ends at the virtual ground, so its parasitic (about 15 fF of gate junctions and wire) adds Cp*(V_FS - 0.3 V) to every transfer. I_FS is then affine, not proportional, in V_FS. We moved the ladder's centre V_FS from 0.600 to 0.542 V, which puts the typical part near 750 nA at code 15 (754 nA in the dc bench at tt in the CI run of ea7f71f), and the tester procedure now refines its first code on the line through two measured codes.
 
 DAC settling in the first core
 ------------------------------
