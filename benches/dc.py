@@ -14,13 +14,14 @@ IIN_NA = "SIGNOFF_IIN_NA"      # set by the rows that run other input currents
 RESET_CYCLES = 5
 SETTLE = 32
 WINDOW = 256
+RELEASE = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9     # RST falls here
 
 
 # WHOLE MODULATOR
 def modulator_deck(where, current, cycles, code=NOMINAL_CODE, step=None):
     """step = (start, stop, current) adds a pulse of input current (the overload bench)."""
     vdd = where.vdd
-    release = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9
+    release = RELEASE
     stop = release + cycles * PERIOD + PERIOD
     source = f"iel 0 iin dc {current:g}"
     if step:

@@ -3,7 +3,7 @@
 import sys
 
 from charge import NOMINAL_CODE, charge_per_clock, full_scale
-from dc import INPUT, SETTLE, modulator_deck
+from dc import INPUT, RELEASE, SETTLE, modulator_deck
 from density import DensityError, ones_density, read_waveform, recovery_cycles
 from spice import PERIOD, BenchError, corner, run
 
@@ -19,8 +19,7 @@ def main():
     if ifs <= 0:
         raise BenchError("the DAC charge has the wrong sense")
     cycles = SETTLE + OVERLOAD_CYCLES + AFTER + WINDOW + HOLD
-    release, _ = modulator_deck(where, INPUT, cycles)
-    begin = release + SETTLE * PERIOD
+    begin = RELEASE + SETTLE * PERIOD
     end = begin + OVERLOAD_CYCLES * PERIOD
     release, deck = modulator_deck(where, INPUT, cycles, step=(begin, end, 1.5 * ifs))
     run(where, "modulator", deck)

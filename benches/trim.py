@@ -17,13 +17,13 @@ def main():
     # tester: measure at code 31, guess from the linear ladder, refine on the line through both
     top = full_scale(*charge_per_clock(where, 31, label="_tester", **at_tester))
     guess = code_for(top, TARGET)
-    first = full_scale(*charge_per_clock(where, guess, label="_tester", **at_tester))
+    first = top if guess == 31 else full_scale(*charge_per_clock(where, guess, label="_tester", **at_tester))
     code = code_between((31, top), (guess, first), TARGET)
     tester = first if code == guess else full_scale(*charge_per_clock(where, code, label="_tester", **at_tester))
 
     # held code, and the untrimmed part, at the corner
     trimmed = full_scale(*charge_per_clock(where, code))
-    untrimmed = full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed"))
+    untrimmed = trimmed if code == NOMINAL_CODE else full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed"))
 
     print(f"code_guess = {guess}")
     print(f"code = {code}")
