@@ -1,17 +1,25 @@
-"""Charge per clock of the SCR-DAC into a held virtual ground, with the ladder and clock generator in place."""
-from spice import PERIOD, includes, run, supplies, trim_sources
+"""Charge per clock of the SCR-DAC into the virtual ground, with the ladder and clock generator in place."""
+from spice import PERIOD, BenchError, includes, run, supplies, trim_sources
 
 NOMINAL_CODE = 15               # untrimmed part
 TRIM_STEP = 0.00975             # nominal ladder step, share of the centre V_FS
 TRIM_CENTRE = 15.5
+TARGET = 750e-9
+TRIM_TEMP = 27                  # the tester's conditions
+TRIM_VDD = 1.8
 CYCLES = 6
+HOLD_CYCLES = 4
+STEP = 0.05e-9                  # converged with gear and reltol 1e-4, see the design failures note
 
 
 def charge_deck(where, code, vdd=None, temp=None):
-    """D = 1 for half the cycles, then D = 0, forced through clockgen's Q/QB pins; the last cycle of each is measured.
+    """Two runs of one circuit, so that both see the same mismatch sample.
 
-    Both plates of C_I are held at 0.9 V, so OTA1's drift moves no charge through C_I and the
-    current in viin is the DAC's alone.
+    The first holds RST high, which makes OTA1 a follower with C_I shorted through its 30 kOhm,
+    and reads where OTA1 puts the virtual ground. The second holds IIN and V1 at that voltage,
+    forces D = 1 for half the cycles and D = 0 for the rest through clockgen's Q and QB pins, and
+    integrates the virtual-ground current over the last cycle of each. Both plates of C_I sit
+    at the same voltage, so OTA1's drift moves no charge and the current is the DAC's alone.
 
     vdd and temp override the corner's, which holds the mismatch sample and process.
     """
@@ -19,40 +27,61 @@ def charge_deck(where, code, vdd=None, temp=None):
     first = PERIOD / 4          # first rising CLK edge
     switch = first + CYCLES // 2 * PERIOD + 5e-9
     stop = first + CYCLES * PERIOD
+    hold_stop = first + HOLD_CYCLES * PERIOD
     override = "" if temp is None else f".temp {temp:g}"
     return f"""* core charge per clock
 {includes(where, top=False)}
 {override}
+.param held = 0
 {supplies(vdd)}
 {trim_sources(code, vdd)}
-vrst rst 0 0
+vrst rst 0 {{{vdd:g}*(1 - held)}}
 vq q_s 0 pwl(0 {vdd} {switch:g} {vdd} {switch + 1e-9:g} 0)
 rq q_s q 1k
 vqb qb_s 0 pwl(0 0 {switch:g} 0 {switch + 1e-9:g} {vdd})
 rqb qb_s qb 1k
-viin iin 0 0.9
-vv1 v1 0 0.9
+viin iin_s 0 0.9
+rhold_iin iin_s iin {{1e12 - held*(1e12 - 1)}}
+vv1 v1_s 0 0.9
+rhold_v1 v1_s v1 {{1e12 - held*(1e12 - 1)}}
 xbias vdd 0 ibias ib1 ib2 ib3 id2 id3 bias
-xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtap vcmx vcma vcmb ref_ladder
-xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb rsti rstib dout clockgen
-xcore vdd 0 vref vtap vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb ib1 zanscr_core
+xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
+xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
+xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 cdout dout 0 10f
-.tran 0.05n {stop:g}
-.meas tran q_one integ i(viin) from={first + (CYCLES // 2 - 1) * PERIOD:g} to={first + CYCLES // 2 * PERIOD:g}
-.meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g}
+.options method=gear reltol=1e-4
+.control
+tran {STEP:g} {hold_stop:g}
+meas tran vg avg v(iin) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
+meas tran vcmx_held avg v(vcmx) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
+let vg_offset_mv = (vg - vcmx_held)*1e3
+print vg_offset_mv
+alterparam held = 1
+reset
+alter viin dc = $&vg
+alter vv1 dc = $&vg
+tran {STEP:g} {stop:g}
+meas tran q_one integ i(viin) from={first + (CYCLES // 2 - 1) * PERIOD:g} to={first + CYCLES // 2 * PERIOD:g}
+meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g}
+.endc
 .end
 """
 
 
 def charge_per_clock(where, code, vdd=None, temp=None, label=""):
-    """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0."""
+    """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
+    and the virtual ground's distance from VCMX in mV."""
     name = f"charge_{code}{label}"
-    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp), ("q_one", "q_zero"))
-    return -values["q_one"], -values["q_zero"]
+    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp), ("q_one", "q_zero", "vg_offset_mv"))
+    return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 
 
 def full_scale(q_one, q_zero):
     return (q_one - q_zero) / (2 * PERIOD)
+
+
+def offset(q_one, q_zero):
+    return (q_one + q_zero) / (2 * PERIOD)
 
 
 def code_for(full_scale_at_top, target):
@@ -65,8 +94,8 @@ def code_for(full_scale_at_top, target):
 def code_between(first, second, target):
     """The code for the target on the line through two measured (code, I_FS) points.
 
-    The plate parasitics make I_FS affine, not proportional, in V_FS, so the first guess from
-    code 31 alone is refined this way once it has been measured.
+    I_FS is affine, not proportional, in the code, so the first guess from code 31 alone is
+    refined this way once it has been measured.
     """
     (code_a, current_a), (code_b, current_b) = first, second
     if code_a == code_b or current_a == current_b:
@@ -77,3 +106,19 @@ def code_between(first, second, target):
 
 def clip(code):
     return min(31, max(0, code))
+
+
+def tester_code(where):
+    """The tester's code for this part, at 27 C and 1.8 V: code 31, a guess from the linear ladder,
+    then the line through both. Returns the code and the measured (code, I_FS) points."""
+    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester")
+    measured = {31: full_scale(*charge_per_clock(where, 31, **at_tester)[:2])}
+    guess = code_for(measured[31], TARGET)
+    if guess not in measured:
+        measured[guess] = full_scale(*charge_per_clock(where, guess, **at_tester)[:2])
+    code = code_between((31, measured[31]), (guess, measured[guess]), TARGET)
+    if code not in measured:
+        measured[code] = full_scale(*charge_per_clock(where, code, **at_tester)[:2])
+    if min(measured.values()) <= 0:
+        raise BenchError(f"the DAC charge has the wrong sense at the tester: {measured}")
+    return code, guess, measured

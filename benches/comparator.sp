@@ -9,13 +9,17 @@ vclk clk0 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 rclk clk0 clk 50
 vrst rst0 0 0
 rrst rst0 rst 50
-xclk vddc 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb rsti rstib dout clockgen
-cp1 p1 0 40f
-cp1b p1b 0 40f
-cp2d p2d 0 42f
-cp2db p2db 0 42f
-cp2x p2x 0 42f
-cp2xb p2xb 0 42f
+xclk vddc 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
+cp1 p1 0 25f
+cp1b p1b 0 25f
+cp2d p2d 0 30f
+cp2db p2db 0 30f
+cp2x p2x 0 30f
+cp2xb p2xb 0 30f
+cp2dl p2dl 0 25f
+cp2dlb p2dlb 0 25f
+cp2xl p2xl 0 25f
+cp2xlb p2xlb 0 25f
 cdout dout 0 30f
 
 * INPUTS
@@ -31,6 +35,7 @@ cv3 v3 0 500f
 * DUT
 xdut vdd 0 vcmb v3 pc q qb comparator
 
+.options method=gear
 .control
 tran 10p 205n
 let half = v(vdd)[0]/2

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from density import DensityError, ones_density, read_waveform
-from charge import NOMINAL_CODE, charge_per_clock, full_scale
+from charge import charge_per_clock, full_scale, offset, tester_code
 from spice import PERIOD, BenchError, corner, includes, run, supplies, trim_sources
 
 INPUT = 300e-9
@@ -18,7 +18,7 @@ RELEASE = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9     # RST falls here
 
 
 # WHOLE MODULATOR
-def modulator_deck(where, current, cycles, code=NOMINAL_CODE, step=None):
+def modulator_deck(where, current, cycles, code, step=None):
     """step = (start, stop, current) adds a pulse of input current (the overload bench)."""
     vdd = where.vdd
     release = RELEASE
@@ -44,10 +44,10 @@ cdout dout 0 10f
 .tran 0.1n {stop:g}
 .control
 set wr_singlescale
-save v(clk) v(dout) i(vdd) i(vref) v(ibias) v(iin)
+save v(clk) v(dout) i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
 run
 wrdata modulator.txt v(clk) v(dout)
-wrdata supply.txt i(vdd) i(vref) v(ibias) v(iin)
+wrdata supply.txt i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
 .endc
 .end
 """
@@ -62,43 +62,54 @@ def average(time, values, start, stop):
 
 def supply_figures(where, start, stop):
     data = np.loadtxt(where.folder / "supply.txt", ndmin=2)
-    if data.shape[1] != 5 or not np.all(np.isfinite(data)):
+    if data.shape[1] != 6 or not np.all(np.isfinite(data)):
         raise BenchError("supply.txt is garbled")
-    time, ivdd, ivref, vbias, viin = data.T
-    power = where.vdd * average(time, -ivdd, start, stop) + 1.2 * average(time, -ivref, start, stop) \
-        + 10e-6 * average(time, vbias, start, stop)
-    leak = average(time, (viin - 0.9) / 10e6, start, stop)
-    return power, leak
+    time, ivdd, ivref, viin, vcmb, vcmx = data.T
+    keep = (time >= start) & (time <= stop)
+    # the 10 uA bias source hangs from VDD, so its power is already in VDD's current
+    figures = {
+        "power": where.vdd * average(time, -ivdd, start, stop) + 1.2 * average(time, -ivref, start, stop),
+        "leak": average(time, (viin - 0.9) / 10e6, start, stop),
+        "vcmb_pp": np.ptp(vcmb[keep]),
+        "vcmb_shift": average(time, vcmb - vcmx, start, stop),
+        "vcmx_shift": average(time, vcmx, start, stop) - 0.9,
+    }
+    return figures
 
 
 def main():
     where = corner()
-    q_one, q_zero = charge_per_clock(where, NOMINAL_CODE)
+    code, _, _ = tester_code(where)
+    q_one, q_zero, vg_offset = charge_per_clock(where, code)
     ifs = full_scale(q_one, q_zero)
-    offset = (q_one + q_zero) / (2 * PERIOD)
     if ifs <= 0:
         raise BenchError(f"the DAC charge has the wrong sense: Q(D=1) = {q_one:.4g} C, Q(D=0) = {q_zero:.4g} C")
 
     current = float(os.environ.get(IIN_NA, INPUT * 1e9)) * 1e-9
-    release, deck = modulator_deck(where, current, SETTLE + WINDOW)
+    release, deck = modulator_deck(where, current, SETTLE + WINDOW, code)
     _, _, seconds = run(where, "modulator", deck)
     time, clk, dout = read_waveform(where.folder / "modulator.txt")
     density, _ = ones_density(time, clk, dout, where.vdd, release, SETTLE, WINDOW)
     target = 0.5 + current / (2 * ifs)
     start = release + SETTLE * PERIOD
-    power, leak = supply_figures(where, start, start + WINDOW * PERIOD)
+    supply = supply_figures(where, start, start + WINDOW * PERIOD)
     simulated = time[-1] * 1e6
 
     print(f"input_na = {current * 1e9:.2f}")
+    print(f"code = {code}")
     print(f"density = {density:.5f}")
     print(f"density_target = {target:.5f}")
     print(f"density_err = {density - target:.5f}")
     print(f"q_one_fc = {q_one * 1e15:.4f}")
     print(f"q_zero_fc = {q_zero * 1e15:.4f}")
     print(f"ifs_na = {ifs * 1e9:.2f}")
-    print(f"offset_na = {offset * 1e9:.3f}")
-    print(f"electrode_leak_na = {leak * 1e9:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"offset_na = {offset(q_one, q_zero) * 1e9:.3f}")
+    print(f"vg_offset_mv = {vg_offset:.3f}")
+    print(f"electrode_leak_na = {supply['leak'] * 1e9:.3f}")
+    print(f"power_mw = {supply['power'] * 1e3:.4f}")
+    print(f"vcmb_pp_mv = {supply['vcmb_pp'] * 1e3:.3f}")
+    print(f"vcmb_shift_mv = {supply['vcmb_shift'] * 1e3:.3f}")
+    print(f"vcmx_shift_mv = {supply['vcmx_shift'] * 1e3:.3f}")
     print(f"sim_us_per_cpu_minute = {simulated / (seconds / 60):.3f}")
 
 

@@ -5,10 +5,10 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 vss vss 0 0
 ibias vdd ib1 10u
-vref refs 0 1.2
-rref refs vref 10
-vtap taps 0 0.6
-rtap taps vtap 2k
+vh vhs 0 1.043
+rh vhs vh 2k
+vl vls 0 0.757
+rl vls vl 2k
 vcmx cmxs 0 0.9
 rcmx cmxs vcmx 500
 vcma cmas 0 0.9
@@ -29,13 +29,21 @@ vp2x p2xs 0 0
 rp2x p2xs p2x 50
 vp2xb p2xbs 0 {vdd}
 rp2xb p2xbs p2xb 50
+vp2dl p2dls 0 {vdd}
+rp2dl p2dls p2dl 50
+vp2dlb p2dlbs 0 0
+rp2dlb p2dlbs p2dlb 50
+vp2xl p2xls 0 0
+rp2xl p2xls p2xl 50
+vp2xlb p2xlbs 0 {vdd}
+rp2xlb p2xlbs p2xlb 50
 vrst rsts 0 {vdd*reset_mode}
 rrst rsts rst 50
 vrstb rstbs 0 {vdd*(1-reset_mode)}
 rrstb rstbs rstb 50
 
 * CORE
-xcore vdd vss vref vtap vcmx vcma iin v1 rst rstb p1 p1b p2d p2db p2x p2xb ib1 zanscr_core
+xcore vdd vss vh vl vcmx vcma iin v1 rst rstb p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 
 * ELECTRODE AND NEXT STAGE
 vcell cell 0 0.9

@@ -9,10 +9,10 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 vss vss 0 0
 ibias vdd ib1 10u
-vref refs 0 1.2
-rref refs vref 10
-vtap taps 0 0.6
-rtap taps vtap 2k
+vh vhs 0 1.043
+rh vhs vh 2k
+vl vls 0 0.757
+rl vls vl 2k
 vcmx cmxs 0 0.9
 rcmx cmxs vcmx 500
 vcma cmas 0 0.9
@@ -31,13 +31,21 @@ vp2x p2xs 0 0
 rp2x p2xs p2x 50
 vp2xb p2xbs 0 {vdd}
 rp2xb p2xbs p2xb 50
+vp2dl p2dls 0 {vdd}
+rp2dl p2dls p2dl 50
+vp2dlb p2dlbs 0 0
+rp2dlb p2dlbs p2dlb 50
+vp2xl p2xls 0 0
+rp2xl p2xls p2xl 50
+vp2xlb p2xlbs 0 {vdd}
+rp2xlb p2xlbs p2xlb 50
 vrst rsts 0 0
 rrst rsts rst 50
 vrstb rstbs 0 {vdd}
 rrstb rstbs rstb 50
 
 * CORE
-xcore vdd vss vref vtap vcmx vcma iin v1 rst rstb p1 p1b p2d p2db p2x p2xb ib1 zanscr_core
+xcore vdd vss vh vl vcmx vcma iin v1 rst rstb p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 
 * ELECTRODE, INPUT AND NEXT STAGE
 * The 10 Mohm of the electrode stays noisy, which adds about 14 pA at 85 C.
@@ -53,8 +61,10 @@ rnext v1 vg2 200k
 lfeed v1 iin 1e9
 
 * KT/C PROBES
-* A lone C_R unit gives the capacitance of this corner, and a behavioural source its temperature.
-xcr_probe cr_probe vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+* Two C_R units give the capacitance of this corner, and a behavioural source its temperature.
+* The plate parasitics add about 8% to the transferred charge and are left out, which is 4% of this term.
+xcr_probe1 cr_probe vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcr_probe2 cr_probe vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 vcr_probe cr_probe 0 dc 0 ac 1
 btemp kelvin 0 v = temper + 273.15
 

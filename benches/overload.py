@@ -2,7 +2,7 @@
 """Recovery of the whole modulator after 50 cycles at 1.5 I_FS."""
 import sys
 
-from charge import NOMINAL_CODE, charge_per_clock, full_scale
+from charge import charge_per_clock, full_scale, tester_code
 from dc import INPUT, RELEASE, SETTLE, modulator_deck
 from density import DensityError, ones_density, read_waveform, recovery_cycles
 from spice import PERIOD, BenchError, corner, run
@@ -15,17 +15,19 @@ AFTER = 100
 
 def main():
     where = corner()
-    ifs = full_scale(*charge_per_clock(where, NOMINAL_CODE))
+    code, _, _ = tester_code(where)
+    ifs = full_scale(*charge_per_clock(where, code)[:2])
     if ifs <= 0:
         raise BenchError("the DAC charge has the wrong sense")
     cycles = SETTLE + OVERLOAD_CYCLES + AFTER + WINDOW + HOLD
     begin = RELEASE + SETTLE * PERIOD
     end = begin + OVERLOAD_CYCLES * PERIOD
-    release, deck = modulator_deck(where, INPUT, cycles, step=(begin, end, 1.5 * ifs))
+    release, deck = modulator_deck(where, INPUT, cycles, code, step=(begin, end, 1.5 * ifs))
     run(where, "modulator", deck)
     time, clk, dout = read_waveform(where.folder / "modulator.txt")
     _, bits = ones_density(time, clk, dout, where.vdd, release, 0, cycles)
     target = 0.5 + INPUT / (2 * ifs)
+    print(f"code = {code}")
     print(f"ifs_na = {ifs * 1e9:.2f}")
     try:
         recovery = recovery_cycles(bits, SETTLE + OVERLOAD_CYCLES, target, WINDOW, 0.02, HOLD)

@@ -2,36 +2,28 @@
 """Full-scale trim of one part: code chosen at 27 C and 1.8 V, then held at the corner's own conditions."""
 import sys
 
-from charge import NOMINAL_CODE, charge_per_clock, code_between, code_for, full_scale
+from charge import NOMINAL_CODE, TARGET, charge_per_clock, full_scale, offset, tester_code
 from spice import BenchError, corner
-
-TARGET = 750e-9
-TRIM_TEMP = 27
-TRIM_VDD = 1.8
 
 
 def main():
     where = corner()
-    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP)
-
-    # tester: measure at code 31, guess from the linear ladder, refine on the line through both
-    top = full_scale(*charge_per_clock(where, 31, label="_tester", **at_tester))
-    guess = code_for(top, TARGET)
-    first = top if guess == 31 else full_scale(*charge_per_clock(where, guess, label="_tester", **at_tester))
-    code = code_between((31, top), (guess, first), TARGET)
-    tester = first if code == guess else full_scale(*charge_per_clock(where, code, label="_tester", **at_tester))
+    code, guess, tester = tester_code(where)
 
     # held code, and the untrimmed part, at the corner
-    trimmed = full_scale(*charge_per_clock(where, code))
-    untrimmed = trimmed if code == NOMINAL_CODE else full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed"))
+    q_one, q_zero, vg_offset = charge_per_clock(where, code)
+    trimmed = full_scale(q_one, q_zero)
+    untrimmed = trimmed if code == NOMINAL_CODE else full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed")[:2])
 
     print(f"code_guess = {guess}")
     print(f"code = {code}")
-    print(f"ifs_top_na = {top * 1e9:.2f}")
-    print(f"ifs_tester_na = {tester * 1e9:.2f}")
+    print(f"ifs_top_na = {tester[31] * 1e9:.2f}")
+    print(f"ifs_tester_na = {tester[code] * 1e9:.2f}")
     print(f"ifs_trimmed_na = {trimmed * 1e9:.2f}")
     print(f"ifs_err_pct = {(trimmed / TARGET - 1) * 100:.3f}")
     print(f"ifs_untrimmed_pct = {(untrimmed / TARGET - 1) * 100:.3f}")
+    print(f"offset_na = {offset(q_one, q_zero) * 1e9:.3f}")
+    print(f"vg_offset_mv = {vg_offset:.3f}")
 
 
 if __name__ == "__main__":

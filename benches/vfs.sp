@@ -19,8 +19,10 @@ rtrim3 trimsrc3 trim3 1k
 rtrim4 trimsrc4 trim4 1k
 
 * LADDER WITH THE SCR-DAC LOAD
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtap vcmx vcma vcmb ref_ladder
-idac 0 vtap dc 750n
+* The DAC takes (C_R + Cp/2)*V_FS from VH every clock and returns it into VL, which is I_FS.
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
+idach vh 0 dc 750n
+idacl 0 vl dc 750n
 iprobe 0 vcmx dc 0
 
 .control
@@ -38,14 +40,17 @@ while code < 32
     let bit = bit + 1
   end
   op
-  let vfs[code] = v(vref) - v(vtap)
+  let vfs[code] = v(vh) - v(vl)
   if code = 15
     let vcmx_v = v(vcmx)
     let ladder_current_ua = -i(vref)*1e6
-    let vtap_open = v(vtap)
-    print vcmx_v ladder_current_ua
+    let tap_middle_v = (v(vh) + v(vl))/2
+    let vh_open = v(vh)
+    let vl_open = v(vl)
+    print vcmx_v tap_middle_v ladder_current_ua
     set vcmx_open = "$&vcmx_v"
-    set vtap_open = "$&vtap_open"
+    set vh_open = "$&vh_open"
+    set vl_open = "$&vl_open"
   end
   let code = code + 1
 end
@@ -65,11 +70,14 @@ alter vtrim3 dc = $&supply
 alter vtrim2 dc = $&supply
 alter vtrim1 dc = $&supply
 alter vtrim0 dc = $&supply
-alter idac dc = 1.75u
+alter idach dc = 1.75u
+alter idacl dc = 1.75u
 op
-let vtap_rout_ohm = (v(vtap) - $vtap_open)/1u
-print vtap_rout_ohm
-alter idac dc = 750n
+let vh_rout_ohm = ($vh_open - v(vh))/1u
+let vl_rout_ohm = (v(vl) - $vl_open)/1u
+print vh_rout_ohm vl_rout_ohm
+alter idach dc = 750n
+alter idacl dc = 750n
 alter iprobe dc = 10u
 op
 let vcmx_rout_ohm = (v(vcmx) - $vcmx_open)/10u

@@ -1,30 +1,42 @@
-.subckt scr_dac VDD VSS VREF VTAP VCMX VG P1 P1B P2D P2DB P2X P2XB
+.subckt scr_dac VDD VSS VH VL VCMX VG P1 P1B P2D P2DB P2X P2XB P2DL P2DLB P2XL P2XLB
 
-* C_R AND R_R
-xcr pa pb sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 ; 62.5 fF unit, plate A on top
-xrr nr VG VSS sky130_fd_pr__res_high_po w=0.35 l=31.19 ; 32 kohm, tau 2 ns with C_R
+* C_R
+* Two units, one each way round, so that plates A and B carry the same parasitics.
+xcr1 pa pb sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 ; 62.5 fF, plate A on top
+xcr2 pb pa sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 ; 62.5 fF, plate B on top
 
-* PHI1, PLATE A TO VREF AND PLATE B TO VTAP
-xna pa P1 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only C_R to charge
-xpa pa P1B VREF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on VDD, because plate A rises to 1.5 V for D = 0
-xnb pb P1 VTAP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb pb P1B VTAP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on VDD, plate B rises above VTAP
+* R_R AND ITS TWIN
+* The VCMX-side gates reach VCMX through a resistor equal to R_R. Both gate pairs then see a plate on one
+* side and a resistor on the other, so their channel charges cancel over process and temperature.
+xrr nr VG VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; 3 kohm, the gates add about 6 kohm at ss_cold
+xrc nc VCMX VSS sky130_fd_pr__res_high_po w=0.35 l=2
+
+* PHI1, PLATE A TO VH AND PLATE B TO VL
+* Both plates get the same gate, so the charge it leaves on them differs only through VH - VL and
+* adds no supply-dependent full-scale error. The PMOS carries VH (1.02 to 1.07 V) and the NMOS VL.
+xpa pa P1B VH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 8 kohm at VH, ss_cold
+xna pa P1 VH VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; narrow, its charge sets the offset balance
+xnb pb P1 VL VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 5 kohm at VL, ss_cold
+xpb pb P1B VL VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PHI2 WITH D = 1, PLATE A TO VCMX AND PLATE B TO R_R
-xnac pa P2D VCMX VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low threshold, NMOS does most of the conduction
-xpac pa P2DB VCMX VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow against channel charge into R_R
-xnbr pb P2D nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbr pb P2DB nr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The R_R-side gates open about 2 ns after the VCMX-side gates, on P2DL or P2XL. With the other plate
+* already floating, their channel charge returns through R_R to the virtual ground that gave it.
+xnac pa P2D nc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3 kohm at 0.9 V, ss_cold
+xpac pa P2DB nc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbr pb P2DL nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbr pb P2DLB nr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHI2 WITH D = 0, PLATE B TO VCMX AND PLATE A TO R_R
-xnbc pb P2X VCMX VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbc pb P2XB VCMX VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnar pa P2X nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpar pa P2XB nr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbc pb P2X nc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbc pb P2XB nc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnar pa P2XL nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpar pa P2XLB nr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
-cw_plate_a pa VSS 3f ; top plate route to four gates
-cw_plate_b pb VSS 3f ; bottom plate route, junctions come from the gates
-cw_rnode nr VSS 4f ; route to R_R
+cw_plate_a pa VSS 5f
+cw_plate_b pb VSS 5f
+cw_rnode nr VSS 4f
+cw_cnode nc VSS 4f
 
 .ends scr_dac

@@ -1,4 +1,4 @@
-.subckt zanscr_core VDD VSS VREF VTAP VCMX VCMA IIN V1 RST RSTB P1 P1B P2D P2DB P2X P2XB IB1
+.subckt zanscr_core VDD VSS VH VL VCMX VCMA IIN V1 RST RSTB P1 P1B P2D P2DB P2X P2XB P2DL P2DLB P2XL P2XLB IB1
 
 * OTA1
 xota VDD VSS VCMA IIN V1 IB1 ota_miller
@@ -52,7 +52,7 @@ xprst V1 RSTB nrst VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 xrrst nrst IIN VSS sky130_fd_pr__res_high_po w=0.35 l=29.18 ; 30 kohm keeps C_I dominant above 2 MHz
 
 * SCR-DAC
-xdac VDD VSS VREF VTAP VCMX IIN P1 P1B P2D P2DB P2X P2XB scr_dac
+xdac VDD VSS VH VL VCMX IIN P1 P1B P2D P2DB P2X P2XB P2DL P2DLB P2XL P2XLB scr_dac
 
 * WIRE LOADS
 cw_iin IIN VSS 100f ; C_I top-plate mesh, OTA1 gate and pin route
