@@ -77,3 +77,8 @@ Charge-per-clock run spoiled by OTA1 drift
 ------------------------------------------
 
 The first charge-per-clock deck held only the virtual ground with a source. OTA1's output then drifted by 0.14 V in 250 ns through its offset, and C_I carried 1.4 uA into the source, so Q(D=1) and Q(D=0) came out with the same sign. The deck now holds both plates of C_I at 0.9 V, so the current in the source is the DAC's alone.
+
+Bias worst error summed over the outputs
+----------------------------------------
+
+The first version of the bias bench gathered the extremes of the five outputs in a list and turned it into a vector with ``compose ... values``. ngspice parses that list as one expression, so neighbouring negative values were subtracted. At ss_cold the bench printed -4.85% as the worst error, five times the -0.97% that every output gives. The bench now keeps a running extreme in set variables and prints the worst only when all five outputs were measured. Its tests include a case with every output negative. A sweep that failed also left the previous pin's vectors to be read again, so each plot is now destroyed after use.
