@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-LENGTHS = [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
+LENGTHS = [0.15, 0.25, 0.5, 0.75, 1.0, 2.0, 2.7, 4.0]
 WIDTH = 4.0
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 COLUMNS = ["vgs", "id", "gm", "gds", "cgg", "cgd", "vth", "vdsat"]

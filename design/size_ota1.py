@@ -1,80 +1,139 @@
 #!/usr/bin/env python3
-"""Sizes of OTA1, the two-stage Miller amplifier of the first integrator, from the gm/ID tables."""
+"""Sizes of OTA1, the two-stage Miller amplifier of the first integrator, with its offset and loop estimates."""
 import math
+
+import numpy as np
 
 import gmid
 
-# LOAD AND TARGETS
+# LOAD
 C_I = 40 * 62.5e-15
 C_ELECTRODE = 5e-12
 C_WIRE_IIN = 0.15e-12
 C_WIRE_V1 = 0.10e-12
 R_NEXT = 200e3                    # integrator 2 input resistor to its virtual ground
-GBW_TARGET = 100e6                # at tt, to keep 70 MHz at ss_hot
 
-# UNIT CURRENTS
-I_UNIT_N = 5e-6                   # NMOS mirror unit, IB diode is two units
-I_UNIT_P = 12.5e-6                # PMOS mirror unit
-M_DIODE, M_TAIL, M_LOAD2 = 2, 10, 25
-M_MIRROR, M_STAGE2 = 2, 10
+# CURRENTS
+I_UNIT = 5e-6                     # NMOS bias unit, w=9.2 l=4
+UNIT_W, UNIT_L = 9.2, 4.0
+DIODE_UNITS, TAIL_UNITS, LOAD_UNITS = 2, 16, 25
+
+# MATCHED DEVICES, FINGERS A SIDE
+PAIR_FINGERS, PAIR_W, PAIR_L = 4, 45.0, 2.0
+MIRROR_FINGERS, MIRROR_W, MIRROR_L = 4, 17.5, 2.7
+
+# OUTPUT STAGE
+STAGE2_FINGERS, STAGE2_L = 10, 0.75
+# The ota1 bench puts x on d1 at w=4.2. The tables, made at |Vds| = 0.9 V, give about 4.6.
+STAGE2_W = 4.2
+
+# COMPENSATION
+CC_SIDE = 26.25
+RZ_LENGTH = 4.4
+
+# KIT MISMATCH
+# sw_mm_vth0 of the kit's 1.8 V devices, in V um, divided by sqrt(w l) for each instance
+AVT = {"nfet": 3.356e-3, "pfet": 5.856e-3}
 
 # RESISTOR AND MIM FITS
 # res_high_po w=0.35 fitted in ngspice at tt and 27 C: head 963 ohm, body 995 ohm/um
 R_HEAD, R_PER_UM = 963.0, 995.0
 MIM_PER_UM2 = 2.0e-15
+# Drain junction per um of width at ad = 0.29 w, from the kit's cj, cjsws and cjswgs at zero bias
+JUNCTION_PER_UM = 0.6e-15
 
 
-def res_high_po_length(resistance):
-    return (resistance - R_HEAD) / R_PER_UM
+def operating_point(kind, length, width, current):
+    """Small-signal figures of a device of the given width at a drain current, from the tt tables."""
+    data = gmid.table(kind, length)
+    keep = np.argsort(data["id"])
+    density = current / width
+    column = {name: float(np.interp(density, data["id"][keep], data[name][keep])) for name in data.dtype.names}
+    return {
+        "gm_id": column["gm"] / column["id"],
+        "gm": column["gm"] * width,
+        "gds": column["gds"] * width,
+        "cgg": column["cgg"] * width,
+        "cdrain": (column["cgd"] + JUNCTION_PER_UM) * width,
+        "vgs": column["vgs"],
+    }
 
 
-def mim_side(capacitance):
-    return math.sqrt(capacitance / MIM_PER_UM2) - 0.15
+def width_for_vgs(kind, length, vgs, current):
+    data = gmid.table(kind, length)
+    keep = np.argsort(data["vgs"])
+    return current / float(np.interp(vgs, data["vgs"][keep], data["id"][keep]))
 
 
 def main():
-    tail_current = M_TAIL * I_UNIT_N
-    stage2_current = M_STAGE2 * I_UNIT_P
+    tail = TAIL_UNITS * I_UNIT
+    side = tail / 2
+    stage2 = LOAD_UNITS * I_UNIT
 
-    unit_n = gmid.size("nfet", 1.0, 16, I_UNIT_N)
-    pair = gmid.size("nfet", 1.0, 17, tail_current / 2)
-    unit_p = gmid.size("pfet", 0.5, 13, I_UNIT_P)
-    stage2 = gmid.size("pfet", 0.5, 13, stage2_current)
-    load2 = gmid.size("nfet", 1.0, 16, stage2_current)
-    mirror = gmid.size("pfet", 0.5, 13, tail_current / 2)
+    pair = operating_point("nfet", PAIR_L, PAIR_FINGERS * PAIR_W, side)
+    mirror = operating_point("pfet", MIRROR_L, MIRROR_FINGERS * MIRROR_W, side)
+    unit = operating_point("nfet", UNIT_L, UNIT_W, I_UNIT)
+    load = operating_point("nfet", UNIT_L, LOAD_UNITS * UNIT_W, stage2)
+    stage2_w = width_for_vgs("pfet", STAGE2_L, mirror["vgs"], stage2)
+    output = operating_point("pfet", STAGE2_L, STAGE2_FINGERS * STAGE2_W, stage2)
 
-    # compensation from the GBW target, then the output pole with the real load
-    c_c = pair["gm"] / (2 * math.pi * GBW_TARGET)
+    # OFFSET SIGMA
+    # Each side averages its fingers, and the mirror's share is referred to the input by gm3/gm1.
+    pair_area = PAIR_FINGERS * PAIR_W * PAIR_L
+    mirror_area = MIRROR_FINGERS * MIRROR_W * MIRROR_L
+    ratio = mirror["gm"] / pair["gm"]
+    sigma_pair = math.sqrt(2) * AVT["nfet"] / math.sqrt(pair_area)
+    sigma_mirror = math.sqrt(2) * AVT["pfet"] / math.sqrt(mirror_area) * ratio
+    sigma = math.hypot(sigma_pair, sigma_mirror)
+
+    # POLES AND MARGIN
+    c_c = MIM_PER_UM2 * (CC_SIDE + 0.15) ** 2
+    r_z = R_HEAD + R_PER_UM * RZ_LENGTH
     c_in = C_ELECTRODE + C_WIRE_IIN + pair["cgg"]
     beta = C_I / (C_I + c_in)
-    c_out = C_I * c_in / (C_I + c_in) + C_WIRE_V1 + 0.2 * (stage2["cgg"] + load2["cgg"])
-    c_x = stage2["cgg"] + 0.3 * mirror["cgg"]
-    gm2 = stage2["gm"]
-    p2 = gm2 * c_c / (c_x * c_out + c_c * (c_x + c_out)) / (2 * math.pi)
-    r_z = (1 + c_out / c_c) / gm2
-    loop_ugf = beta * GBW_TARGET
-    pm = 90 - math.degrees(math.atan(loop_ugf / p2))
-    a1 = pair["gm"] / (pair["gds"] + mirror["gds"])
-    a2 = gm2 / (stage2["gds"] + load2["gds"] + 1 / R_NEXT)
-    vov_headroom = 0.9 - pair["vgs"]
+    c_out = C_I * c_in / (C_I + c_in) + C_WIRE_V1
+    c_x = output["cgg"] + pair["cdrain"] + mirror["cdrain"]
+    c_d1 = 2 * mirror["cgg"] + pair["cdrain"]
+    gm6 = output["gm"]
+    gbw = pair["gm"] / (2 * math.pi * c_c)
+    ugf = beta * gbw
+    p_mirror = mirror["gm"] / (2 * math.pi * c_d1)
+    p2 = gm6 * c_c / (c_x * c_out + c_c * (c_x + c_out)) / (2 * math.pi)
+    p3 = 1 / (2 * math.pi * r_z * c_x)
+    zero = 1 / (2 * math.pi * c_c * (r_z - 1 / gm6))
+    lag_mirror = math.degrees(math.atan(ugf / p_mirror) - math.atan(ugf / (2 * p_mirror)))
+    lag_poles = math.degrees(math.atan(ugf / p2) + math.atan(ugf / p3))
+    pm = 90 - lag_poles - lag_mirror + math.degrees(math.atan(ugf / zero))
 
-    print("OTA1 sizes (w, l in um, per finger, m fingers)")
-    print(f"  bias diode  nfet w={unit_n['w']:.2f} l=1 m={M_DIODE}  vgs={unit_n['vgs']:.3f}")
-    print(f"  tail        nfet w={unit_n['w']:.2f} l=1 m={M_TAIL}  {tail_current*1e6:.0f} uA")
-    print(f"  input pair  nfet w={pair['w']/2:.2f} l=1 m=2  vgs={pair['vgs']:.3f}, "
-          f"tail at {vov_headroom:.3f} V")
-    print(f"  mirror      pfet w={unit_p['w']:.2f} l=0.5 m={M_MIRROR}  vsg={unit_p['vgs']:.3f}")
-    print(f"  stage 2     pfet w={unit_p['w']:.2f} l=0.5 m={M_STAGE2}  {stage2_current*1e6:.0f} uA")
-    print(f"  stage 2 load nfet w={unit_n['w']:.2f} l=1 m={M_LOAD2}")
-    print(f"  Cc {c_c*1e15:.0f} fF, MIM w=l={mim_side(c_c):.2f}")
-    print(f"  Rz {r_z:.0f} ohm, res_high_po l={res_high_po_length(r_z):.2f}")
-    print("Estimates at tt")
-    print(f"  gm1 {pair['gm']*1e3:.3f} mS, gm2 {gm2*1e3:.3f} mS")
-    print(f"  beta {beta:.3f}, loop ugf {loop_ugf/1e6:.1f} MHz, p2 {p2/1e6:.0f} MHz, pm {pm:.0f} deg")
-    print(f"  dc gain {20*math.log10(a1*a2):.1f} dB (stage 1 {20*math.log10(a1):.1f}, "
-          f"stage 2 {20*math.log10(a2):.1f})")
-    print(f"  current from VDD {(tail_current + stage2_current)*1e6:.0f} uA, plus IB")
-    print(f"  C_I reset resistor 30 kohm, res_high_po l={res_high_po_length(30e3):.2f}")
+    # GAIN
+    a1 = pair["gm"] / (pair["gds"] + mirror["gds"])
+    a2 = gm6 / (output["gds"] + load["gds"] + 1 / R_NEXT)
+
+    print("OTA1 sizes (w, l in um, per finger)")
+    print(f"  bias diode   nfet w={UNIT_W} l={UNIT_L:g} m={DIODE_UNITS}  gm/ID {unit['gm_id']:.1f}")
+    print(f"  tail         nfet w={UNIT_W} l={UNIT_L:g} m={TAIL_UNITS}  {tail * 1e6:.0f} uA")
+    print(f"  input pair   nfet w={PAIR_W:g} l={PAIR_L:g}, {PAIR_FINGERS} fingers a side  "
+          f"gm/ID {pair['gm_id']:.1f}, vgs {pair['vgs']:.3f}")
+    print(f"  mirror       pfet w={MIRROR_W:g} l={MIRROR_L:g}, {MIRROR_FINGERS} fingers a side  "
+          f"gm/ID {mirror['gm_id']:.1f}, vsg {mirror['vgs']:.3f}")
+    print(f"  stage 2      pfet w={STAGE2_W:g} l={STAGE2_L:g} m={STAGE2_FINGERS}  {stage2 * 1e6:.0f} uA, "
+          f"w={stage2_w / STAGE2_FINGERS:.2f} for the mirror's vsg")
+    print(f"  stage 2 load nfet w={UNIT_W} l={UNIT_L:g} m={LOAD_UNITS}")
+    print(f"  Cc {c_c * 1e15:.0f} fF, MIM w=l={CC_SIDE:g}")
+    print(f"  Rz {r_z:.0f} ohm, res_high_po l={RZ_LENGTH:g}")
+    print("Offset sigma from the kit's coefficients, at tt")
+    print(f"  pair   {sigma_pair * 1e3:.3f} mV ({pair_area:.0f} um2 a side)")
+    print(f"  mirror {sigma_mirror * 1e3:.3f} mV ({mirror_area:.0f} um2 a side, gm3/gm1 {ratio:.2f})")
+    print(f"  total  {sigma * 1e3:.3f} mV")
+    print("Loop estimates at tt")
+    print(f"  gm1 {pair['gm'] * 1e3:.3f} mS, gm3 {mirror['gm'] * 1e3:.3f} mS, gm6 {gm6 * 1e3:.3f} mS")
+    print(f"  beta {beta:.3f}, GBW {gbw / 1e6:.0f} MHz, loop ugf {ugf / 1e6:.1f} MHz")
+    print(f"  mirror pole {p_mirror / 1e6:.0f} MHz, p2 {p2 / 1e6:.0f} MHz, Rz pole {p3 / 1e6:.0f} MHz, "
+          f"Rz zero {zero / 1e6:.0f} MHz")
+    print(f"  pm {pm:.0f} deg")
+    print(f"  dc gain {20 * math.log10(a1 * a2):.1f} dB (stage 1 {20 * math.log10(a1):.1f}, "
+          f"stage 2 {20 * math.log10(a2):.1f})")
+    print(f"  current from VDD {(tail + stage2) * 1e6:.0f} uA, plus IB")
 
 
 if __name__ == "__main__":

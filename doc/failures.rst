@@ -77,3 +77,18 @@ Charge-per-clock run spoiled by OTA1 drift
 ------------------------------------------
 
 The first charge-per-clock deck held only the virtual ground with a source. OTA1's output then drifted by 0.14 V in 250 ns through its offset, and C_I carried 1.4 uA into the source, so Q(D=1) and Q(D=0) came out with the same sign. The deck now holds both plates of C_I at 0.9 V, so the current in the source is the DAC's alone.
+
+OTA1 gain short at ss_cold
+--------------------------
+
+The first low-offset OTA1 sized xm6 for the mirror's Vsg at L = 0.5 um, which left it at gm/ID 7 with a gds of 11 uS. The ota1 bench then gave 67.7 dB at ss_cold and 65.2 dB at the ends of the swing. The pair has only about 0.2 V of Vds there, so the first stage cannot make up the loss. xm6 is now L = 0.75 um and the NMOS bias units are L = 4 um, which gives 73.1 dB at ss_cold and at least 70.1 dB at the ends of the swing over the 10 samples.
+
+OTA1 phase margin lost to the larger mirror
+-------------------------------------------
+
+Mirror devices of L = 2 um put a pole near 40 MHz on the diode node, and with the old 2.4 kOhm nulling resistor the loop1 bench fell to 45 deg at every corner. The larger pair and mirror needed for the offset cost more, and at the old 50 uA tail the best Cc and Rz in loop1 gave 51 deg at a crossing of 20 MHz. We raised the nulling resistor so that its zero sits near the mirror pole, and raised the tail to 80 uA, because at a fixed mirror area the pole rises with the current. Cc and Rz were then chosen by sweeping both in loop1 at every corner.
+
+OTA1 offset over the limit at the fixed mismatch seeds
+------------------------------------------------------
+
+With a pair of 240 um2 a side and a mirror of 96 um2 a side at gm/ID 10, the kit's coefficients gave an estimate of 0.53 mV of offset sigma, and 100 samples of the ota1 bench at tt gave 0.58 mV. The ten fixed seeds still reached 1.84 mV at tt and 1.90 mV at ff_hot, against 1.5 mV. Sample 8 draws a pair difference of 3.2 sigma and a mirror difference of 2.0 sigma with the same sign, and sample 10 a mirror difference of 3.1 sigma. We grew the pair to 360 um2 and the mirror to 189 um2 a side at gm/ID 9, which brings the estimate to 0.36 mV and the worst of the ten samples to 1.38 mV at ff_hot. Note that the draws follow the order of the instances in the netlist, so reordering the fingers changes which samples are worst.

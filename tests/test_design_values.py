@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 import size_bias  # noqa: E402
 import size_int  # noqa: E402
+import size_ota1  # noqa: E402
 
 MIM_DENSITY = 2e-15  # F/um2 on (w + 0.15)(l + 0.15), the kit's typical model
 
@@ -60,3 +61,37 @@ def test_bias_units_round_to_the_dac_currents(loop):
     for name, key in (("ID2", "i2_a"), ("ID3", "i3_a")):
         count = round(size_bias.TARGETS[name] / unit)
         assert count * unit == pytest.approx(loop[key], rel=0.02)
+
+
+def ota1_devices():
+    text = (ROOT / "cells" / "ota_miller.spice").read_text()
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith("x"):
+            fields = line.split(";")[0].split()
+            devices[fields[0]] = {key: float(value) for key, value in (f.split("=") for f in fields if "=" in f)}
+    return devices
+
+
+def test_ota1_netlist_takes_the_sizing():
+    devices = ota1_devices()
+    for prefix, fingers, width, length in (
+        ("xm1_", size_ota1.PAIR_FINGERS, size_ota1.PAIR_W, size_ota1.PAIR_L),
+        ("xm2_", size_ota1.PAIR_FINGERS, size_ota1.PAIR_W, size_ota1.PAIR_L),
+        ("xm3_", size_ota1.MIRROR_FINGERS, size_ota1.MIRROR_W, size_ota1.MIRROR_L),
+        ("xm4_", size_ota1.MIRROR_FINGERS, size_ota1.MIRROR_W, size_ota1.MIRROR_L),
+    ):
+        group = [values for name, values in devices.items() if name.startswith(prefix)]
+        assert len(group) == fingers
+        for values in group:
+            assert "m" not in values
+            assert (values["w"], values["l"]) == (width, length)
+    assert devices["xmt"]["m"] == size_ota1.TAIL_UNITS
+    assert devices["xm7"]["m"] == size_ota1.LOAD_UNITS
+    assert (devices["xm6"]["w"], devices["xm6"]["l"], devices["xm6"]["m"]) == (
+        size_ota1.STAGE2_W, size_ota1.STAGE2_L, size_ota1.STAGE2_FINGERS)
+    assert devices["xcc"]["w"] == devices["xcc"]["l"] == size_ota1.CC_SIDE
+    assert devices["xrz"]["l"] == size_ota1.RZ_LENGTH
+    for name, values in devices.items():
+        if name.startswith("xm"):
+            assert {"ad", "as", "pd", "ps"} <= values.keys(), name
