@@ -1,7 +1,10 @@
-CONFIG := signoff/zanscr.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STUDIES := studies/crossings.toml
 JOBS ?= $(shell nproc)
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+BLOCK_BENCHES := loop1 trim ota1 loop2 loop3 dac_rz comparator clockgen vfs bias
 
-.PHONY: all dc tables loop test pytest signoff pending clean
+.PHONY: all dc tables loop test pytest signoff pending crossings convergence clean
 
 all: dc
 
@@ -12,13 +15,16 @@ loop:
 	python3 design/loop.py --json build/loop.json
 
 dc:
-	signoff sim $(CONFIG) dc --corner tt --out build/signoff/dc_tt | grep -E '^dc tt:|^row (dc_density_tt|power)\b'
+	signoff sim signoff/zanscr.toml dc --corner tt --out build/signoff/dc_tt | grep -E '^dc tt:|^row (dc_density_tt|power)\b'
 
 pytest: tables loop
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, whole; a failure in one still runs the others
 signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -26,6 +32,17 @@ pending:
 
 test: pytest
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# outside CI: each block's bench and the whole modulator at the crossings of the specification's ranges
+crossings:
+	mkdir -p build
+	signoff sim $(STUDIES) $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings/blocks | tee build/crossings.log
+	signoff sim $(STUDIES) dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/dc | tee -a build/crossings.log
+
+# outside CI: step halving of the charge-per-clock deck at ff and ss, 1.7 V, 0 C
+convergence:
+	mkdir -p build
+	signoff sim $(STUDIES) converge --corner ss_cold,ff_cold_low -j 2 --out build/convergence | tee build/convergence.log
 
 clean:
 	rm -rf build

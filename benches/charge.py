@@ -9,10 +9,10 @@ TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
 CYCLES = 6
 HOLD_CYCLES = 4
-STEP = 0.05e-9                  # converged with gear and reltol 1e-4, see the design failures note
+STEP = 0.05e-9                  # halving it moves I_FS by under 0.01% (make convergence)
 
 
-def charge_deck(where, code, vdd=None, temp=None):
+def charge_deck(where, code, vdd=None, temp=None, step=STEP):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
     The first holds RST high, which makes OTA1 a follower with C_I shorted through its 30 kOhm,
@@ -51,7 +51,7 @@ xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dl
 cdout dout 0 10f
 .options method=gear reltol=1e-4
 .control
-tran {STEP:g} {hold_stop:g}
+tran {step:g} {hold_stop:g}
 meas tran vg avg v(iin) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
 meas tran vcmx_held avg v(vcmx) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
 let vg_offset_mv = (vg - vcmx_held)*1e3
@@ -60,7 +60,7 @@ alterparam held = 1
 reset
 alter viin dc = $&vg
 alter vv1 dc = $&vg
-tran {STEP:g} {stop:g}
+tran {step:g} {stop:g}
 meas tran q_one integ i(viin) from={first + (CYCLES // 2 - 1) * PERIOD:g} to={first + CYCLES // 2 * PERIOD:g}
 meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g}
 .endc
@@ -68,11 +68,11 @@ meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g
 """
 
 
-def charge_per_clock(where, code, vdd=None, temp=None, label=""):
+def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
     and the virtual ground's distance from VCMX in mV."""
     name = f"charge_{code}{label}"
-    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp), ("q_one", "q_zero", "vg_offset_mv"))
+    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step), ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 
 

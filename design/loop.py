@@ -16,9 +16,10 @@ BAND = (100.0, 100e3)
 ORDER = 3
 OUT_OF_BAND_GAIN = 1.25               # lowered from 1.5 to keep -3.5 dBFS stable over the R*C and I/C spread
 I_FS = 750e-9
-C_R = 62.5e-15
-C_I = 40 * C_R
-R_R = 32e3
+C_UNIT = 62.5e-15
+C_R = 2 * C_UNIT
+C_I = 40 * C_UNIT
+R_SETTLE = 16e3                  # R_R, its twin and two gates, between their tt and ss_cold values
 R2 = 400e3                       # res_high_po, at least 200 kOhm (design review DR10)
 R3 = 400e3
 SWING2 = 0.30                    # peak V2 excursion at the maximum stable amplitude
@@ -156,7 +157,7 @@ def stable_amplitude(step, bu, bv, cycles=4000):
 
 def design():
     poles = ntf_poles()
-    tau = R_R * C_R / T
+    tau = R_SETTLE * C_R / T
     a, residual = coefficients(poles, tau)
     step, bu, bv = discretise(1.0, 1.0, a, tau)
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Transmission gate sizes of the SCR-DAC, from on-resistance sweeps in ngspice at the corners."""
+"""Gate sizes and settling of the SCR-DAC, from on-resistance sweeps in ngspice at the corners."""
+import math
 import os
 import subprocess
 import tempfile
@@ -8,45 +9,36 @@ from pathlib import Path
 
 import numpy as np
 
-import gmid
-
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", 0, 1.7), "ss_hot": ("ss", 85, 1.7), "ff_hot": ("ff", 85, 1.9)}
-R_R = 32e3
-C_R = 62.5e-15
-V_FS = 0.6
-LENGTH = 0.15
-LVT_PMOS_LENGTH = 0.35         # shortest pfet_01v8_lvt the kit models
+C_UNIT = 62.5e-15
+C_R = 2 * C_UNIT                # two units, so VCMX + V_FS/2 stays under the 1.2 V reference at code 31
+C_PLATE = 20e-15                # gate junctions and wire on each plate
+R_R = 3.0e3                     # res_high_po l=2, and its twin on the VCMX side
+PHI1_WINDOW = 20e-9             # phi1 less the late-phase delay and the gaps at ss_cold
+PHI2_WINDOW = 22e-9
 
-# CANDIDATES
-# phi2 gates pass the plates to VCMX and to R_R, so they settle at 0.9 V, where a 1.7 V supply
-# leaves both devices near threshold. Their PMOS wells follow the VCMX or R_R side to drop the
-# body effect, which roughly halves the resistance there at ss_cold.
-# The choice is made at tt. Wider gates load the plates and the R_R node so much that DAC settling
-# at ss_cold got no better in transient runs, and they add charge injection.
-PHI2 = [(2, 4), (2, 6), (4, 8), (4, 12), (6, 16)]
-PHI1 = [(1, 2), (2, 4)]
-# Standard-threshold phi2 gates stay near 13 kohm at ss_cold even with tied wells, which left the
-# DAC 6 mV short of settled there. Low-threshold gates with wells on the rails are used instead.
-# Their PMOS is kept narrow because its channel charge, dumped into R_R at the end of phi2 for
-# either bit, set the offset: n2/p4 gave +26 nA at tt, n2/p2 +6 nA and n2/p1 -4 nA (charge-per-clock runs).
-PHI2_LVT = [(2, 1), (2, 2), (2, 4)]
+# GATES
+# name: (nmos w, pmos w, pass voltages). All are low-threshold devices, NMOS l=0.15 and PMOS l=0.35.
+GATES = {
+    "phi1 to VH": (0.6, 1.5, (1.02, 1.07)),
+    "phi1 to VL": (0.6, 1.5, (0.73, 0.78)),
+    "phi2 to VCMX or R_R": (2.0, 2.0, (0.88, 0.92)),
+}
 
 
-def sweeps(corner, gates):
-    """On-resistance against the pass voltage for every (wn, wp, tied) gate, in one ngspice run."""
+def sweep(corner):
+    """On-resistance of every gate against its pass voltage, in one ngspice run."""
     process, temp, vdd = CORNERS[corner]
     lines = []
-    for k, (wn, wp, tied, lvt) in enumerate(gates):
-        body = "s" if tied else "vdd"
-        flavour, length = ("_lvt", LVT_PMOS_LENGTH) if lvt else ("", LENGTH)
+    for k, (wn, wp, _) in enumerate(GATES.values()):
         lines.append(f"vd{k} d{k} s 1m")
-        lines.append(f"xn{k} d{k} vdd s 0 sky130_fd_pr__nfet_01v8{flavour} w={wn} l={LENGTH} "
-                     f"ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}")
-        lines.append(f"xp{k} d{k} 0 s {body} sky130_fd_pr__pfet_01v8{flavour} w={wp} l={length} "
-                     f"ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}")
-    vectors = " ".join(f"1m/abs(i(vd{k}))" for k in range(len(gates)))
-    text = f"""tg
+        lines.append(f"xn{k} d{k} vdd s 0 sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 "
+                     f"ad={0.29*wn:.4g} as={0.29*wn:.4g} pd={2*wn+0.58:.4g} ps={2*wn+0.58:.4g}")
+        lines.append(f"xp{k} d{k} 0 s vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 "
+                     f"ad={0.29*wp:.4g} as={0.29*wp:.4g} pd={2*wp+0.58:.4g} ps={2*wp+0.58:.4g}")
+    vectors = " ".join(f"1m/abs(i(vd{k}))" for k in range(len(GATES)))
+    text = f"""gates
 .lib {LIB} {process}
 .temp {temp}
 vdd vdd 0 {vdd}
@@ -54,60 +46,43 @@ vs s 0 0.9
 {chr(10).join(lines)}
 .control
 set num_threads=1
-dc vs 0.3 1.5 0.05
+dc vs 0.7 1.1 0.01
 wrdata ron.txt {vectors}
 .endc
 .end
 """
     with tempfile.TemporaryDirectory() as work:
-        (Path(work) / "tg.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "tg.sp"], cwd=work, capture_output=True, text=True)
+        (Path(work) / "g.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "g.sp"], cwd=work, capture_output=True, text=True)
         if done.returncode or not (Path(work) / "ron.txt").exists():
             raise RuntimeError(f"size_scr: ngspice failed:\n{done.stdout[-2000:]}")
         data = np.loadtxt(Path(work) / "ron.txt")
-    return data[:, 0], {gate: data[:, 2 * k + 1] for k, gate in enumerate(gates)}
-
-
-def gate_charge(wn, wp):
-    """Upper bound of the charge that one edge moves through the gate, from the table's cgg."""
-    n = gmid.table("nfet", LENGTH)
-    p = gmid.table("pfet", LENGTH)
-    return (np.max(n["cgg"]) * wn + np.max(p["cgg"]) * wp) * 1.8
-
-
-def report(name, candidates, tied, low, high, limit, results, judged=tuple(CORNERS), lvt=False):
-    print(f"{name}: worst on-resistance over {low} to {high} V, kohm")
-    chosen = None
-    for wn, wp in candidates:
-        worst = {}
-        for corner, (volts, curves) in results.items():
-            keep = (volts >= low - 1e-6) & (volts <= high + 1e-6)
-            worst[corner] = float(np.max(curves[(wn, wp, tied, lvt)][keep]))
-        charge = gate_charge(wn, wp)
-        line = " ".join(f"{corner} {value/1e3:5.2f}" for corner, value in worst.items())
-        print(f"  n {wn:>2} p {wp:>2}: {line}  gate charge <= {charge*1e15:4.1f} fC per edge")
-        if chosen is None and max(worst[corner] for corner in judged) <= limit:
-            chosen = (wn, wp)
-    if chosen is None:
-        chosen = candidates[-1]
-    print(f"  chosen n {chosen[0]} p {chosen[1]}")
-    return chosen
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(len(GATES))]
 
 
 def main():
-    gates = [(wn, wp, True, False) for wn, wp in PHI2 + PHI1] + [(wn, wp, False, False) for wn, wp in PHI1]
-    gates += [(wn, wp, False, True) for wn, wp in PHI2_LVT + PHI1]
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(CORNERS, pool.map(lambda corner: sweeps(corner, gates), CORNERS)))
-    print(f"charge per clock C_R*V_FS = {C_R*V_FS*1e15:.1f} fC")
-    # phi2: plates move between 0.5 and 1.2 V and end at 0.9 V, in series with R_R
-    report("phi2 gates, standard threshold", PHI2, True, 0.5, 1.2, 0.1 * R_R, results, judged=("tt",))
-    # the settling tail, which sets the charge error, is spent within 0.1 V of 0.9 V
-    report("phi2 gates, low threshold", PHI2_LVT, False, 0.8, 1.0, 0.3 * R_R, results, lvt=True)
-    # phi1: only C_R to charge, so 10 tau within 24 ns allows far more
-    # plate A rises to 1.5 V for D = 0, so this gate's well must sit on VDD, not VREF
-    report("phi1 gate to VREF, low threshold", PHI1, False, 1.1, 1.3, 0.1 * 24e-9 / C_R / 2, results, lvt=True)
-    report("phi1 gate to VTAP", PHI1, False, 0.45, 0.75, 0.1 * 24e-9 / C_R / 2, results)
+        results = dict(zip(CORNERS, pool.map(sweep, CORNERS)))
+    worst = {}
+    print("worst on-resistance over the pass voltages, kohm")
+    for k, (name, (wn, wp, (low, high))) in enumerate(GATES.items()):
+        line = []
+        for corner, (volts, curves) in results.items():
+            keep = (volts >= low - 1e-6) & (volts <= high + 1e-6)
+            value = float(np.max(curves[k][keep]))
+            worst[name] = max(worst.get(name, 0.0), value)
+            line.append(f"{corner} {value / 1e3:5.2f}")
+        print(f"  {name:20s} n {wn} p {wp}: " + " ".join(line))
+
+    # the two plates charge in series through both phi1 gates, and discharge in phi2 through
+    # a VCMX-side gate, R_C, an R_R-side gate and R_R
+    capacitance = C_R * 1.15 + C_PLATE
+    tau1 = (worst["phi1 to VH"] + worst["phi1 to VL"]) * capacitance
+    tau2 = (2 * worst["phi2 to VCMX or R_R"] + 2 * R_R * 1.2) * capacitance
+    print(f"C_R {C_R * 1e15:.0f} fF, worst tau in phi1 {tau1 * 1e9:.2f} ns "
+          f"({PHI1_WINDOW / tau1:.1f} tau), in phi2 {tau2 * 1e9:.2f} ns ({PHI2_WINDOW / tau2:.1f} tau)")
+    print(f"settling error at the worst corner: phi1 {math.exp(-PHI1_WINDOW / tau1) * 100:.3f}%, "
+          f"phi2 {math.exp(-PHI2_WINDOW / tau2) * 100:.3f}%")
 
 
 if __name__ == "__main__":

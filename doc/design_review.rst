@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, and a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2). The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,48 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Whole-modulator density rows at +375 nA and -375 nA on transistors at both low-supply corners (dc_range). The model must take each integrator's output limits and gain against swing from block runs at the same corner.
      - dc_range at ss_cold and ss_hot; the model part stands in signoff/pending until the model is built
+   * - R3-1
+     - The charge-per-clock deck integrated the virtual-ground current with the trapezoidal method at a 0.05 ns step. At ff, code 15, I_FS moved by up to 1.4% between supply and temperature points where a converged deck moves it by 0.3%, more than ifs_trimmed's margin.
+     - high
+     - Every charge and transient deck runs gear. The charge deck adds reltol 1e-4 at a 0.05 ns step, and halving that step moves I_FS by 0.03% at ss and at ff, 1.7 V, 0 C (doc/failures.rst).
+     - ifs_trimmed and the dc rows; the step-halving run of ``make convergence``
+   * - R3-2
+     - DAC1's offset followed the trim code and the process (-26 to +26 nA at the trimmed codes), because the plates' common mode moved with the code and the R_R-side gates released process-dependent channel charge.
+     - high
+     - The plates are charged to VCMX +- V_FS/2 from paired taps, C_R is two units turned opposite ways, the R_R-side gates open about 2 ns after the VCMX-side ones, and the VCMX-side gates reach VCMX through a twin of R_R so that both gate pairs' charges cancel. The offset is measured with the virtual ground where OTA1 holds it.
+     - dac_offset, +-8 nA at every corner with 10 samples at the tester's code
+   * - R3-3
+     - The density rows ran at code 15, an untrimmed part.
+     - medium
+     - dc and overload run the tester step (27 C, 1.8 V, same process) and then the modulator at that code. The target uses the corner's measured I_FS at that code.
+     - dc_density_tt, dc_density, dc_range, overload_recovery
+   * - R3-4
+     - DAC2 and DAC3 dump into VCMB, the reference of the comparator and of integrators 2 and 3.
+     - low
+     - Measured in the dc bench (vcmb_pp_mv, vcmb_shift_mv) and recorded with the hand estimate of its in-band cost below. No separate dump node, because no row shows a cost.
+     - dc and dc_range runs at +-375 nA
+   * - R3-5
+     - The bias block had no bench.
+     - low
+     - benches/bias.sp sweeps every output pin from 0.4 to 1.0 V.
+     - project rows bias_low and bias_high at every corner
+   * - R3-6
+     - The power figure counted the 10 uA bias current twice.
+     - low
+     - Power is taken from the bench's VDD and VREF sources only, because the bias source hangs from VDD.
+     - power
+   * - R3-7
+     - With the symmetric plates and one C_R unit, the upper tap would pass the 1.2 V reference at code 31, and the taps' switches would barely conduct at ss, 0 C, 1.7 V.
+     - high
+     - C_R is two units and the centre V_FS is about 0.29 V, so VH stays between 1.02 and 1.07 V and VL between 0.73 and 0.78 V. The upper tree uses low-threshold PMOS with their wells on VREF, the lower tree low-threshold NMOS, and the phi1 gates are low-threshold transmission gates. The vfs bench loads VH and VL with the DAC's 750 nA.
+     - ifs_trimmed at ss_cold, trim_step and the spans, the vfs bench
+   * - R3-8
+     - With symmetric plates the parasitic term is proportional, so the centre V_FS could not be half of the old one.
+     - high
+     - The centre was set from charge-per-clock runs of the new core at the four corners, so that the untrimmed spread sits inside the +-15.1% span with about 2% to spare at each end.
+     - ifs_trimmed, ifs_untrimmed and the code that the trim bench prints
+   * - R3-9
+     - The DAC offset also equals (C_R + Cp)(VG - VCMX)f_s, about 3 nA per mV of OTA1 offset with two units, and OTA1's offset was about 2 mV sigma.
+     - medium
+     - OTA1's pair and mirror were enlarged (one instance per finger, so each finger draws its own mismatch), which brings the estimate to 0.36 mV sigma. Loop1 was rechecked at every corner.
+     - ota1_offset and dac_offset with 10 samples, loop1_ugf and loop1_pm

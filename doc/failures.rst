@@ -97,3 +97,54 @@ OTA1 offset over the limit at the fixed mismatch seeds
 ------------------------------------------------------
 
 With a pair of 240 um2 a side and a mirror of 96 um2 a side at gm/ID 10, the kit's coefficients gave an estimate of 0.53 mV of offset sigma, and 100 samples of the ota1 bench at tt gave 0.58 mV. The ten fixed seeds still reached 1.84 mV at tt and 1.90 mV at ff_hot, against 1.5 mV. Sample 8 draws a pair difference of 3.2 sigma and a mirror difference of 2.0 sigma with the same sign, and sample 10 a mirror difference of 3.1 sigma. We grew the pair to 360 um2 and the mirror to 189 um2 a side at gm/ID 9, which brings the estimate to 0.36 mV and the worst of the ten samples to 1.38 mV at ff_hot. Note that the draws follow the order of the instances in the netlist, so reordering the fingers changes which samples are worst.
+
+Charge per clock not converged
+------------------------------
+
+The charge-per-clock deck integrated the virtual-ground current with the trapezoidal method at a 0.05 ns step, and at ff with code 15 it moved I_FS by up to 1.4% between supply and temperature points, against 0.3% with gear at 0.01 ns. On the old core at tt, code 15, gear at the default reltol still moved I_FS by 0.07% from 0.01 to 0.005 ns, while gear with reltol 1e-4 gave the same I_FS within 0.002% at 0.05, 0.02 and 0.01 ns (scratch runs of the deck that benches/charge.py wrote). The deck now runs gear with reltol 1e-4 at 0.05 ns. ``make convergence`` runs it at code 15 with steps of 0.1, 0.05 and 0.025 ns. Its run on the new core before the layout gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_FS at 0.05 ns
+     - Halving the step
+     - Doubling the step
+     - Offset change on halving
+   * - ss, 1.7 V, 0 C (ss_cold)
+     - 856.73 nA
+     - +0.029%
+     - -0.007%
+     - +0.17 nA
+   * - ff, 1.7 V, 0 C, res and cap low
+     - 657.06 nA
+     - +0.032%
+     - -0.042%
+     - +0.03 nA
+
+The whole-modulator deck keeps gear at the default reltol and a 0.1 ns step, because its figure is a count of bits.
+
+SCR-DAC offset with the R_R-side gates opened first
+---------------------------------------------------
+
+The first symmetric SCR-DAC opened the R_R-side gates before the VCMX-side gates, as proposed at review. In scratch runs of the DAC with phases from ideal sources, this left -8 to -14 nA at tt and ss_cold, and opening the VCMX side first gave +1 and -2 nA. The channel charge of the R_R-side gate was drawn from the virtual ground while the gate was on, so what stays on the plate at turn-off is lost to the virtual ground, not what returns through R_R. With the other plate still held, the plate side is the stiffer one and keeps most of that charge. We open the VCMX-side gates first, so that the R_R-side gate turns off next to a floating plate, and its charge returns through R_R. The R_R-side gates now open about 2 ns later, where the offset no longer moves with the delay.
+
+SCR-DAC offset from complementary phase skew
+--------------------------------------------
+
+With transmission gates on both sides and the late R_R-side phases, the DAC itself gave -1 to +1 nA in the scratch runs with ideal phases, but +3 to +7 nA with the real clock generator, and +6 nA at ff_hot against 0 nA at ss_cold. A skew of 60 ps between a phase and its complement moved the offset from -12 to +23 nA at ff_hot, and the clock generator's complements are one inverter apart. NMOS-only gates removed the skew but left a 16 nA spread over the corners, because the VCMX-side gate sees a capacitive plate and a stiff node, and the R_R-side gate a plate and a resistor. We put a twin of R_R between the VCMX-side gates and VCMX, so both gate pairs see the same impedances. In the scratch runs their net charge then stayed within 1 nA over the four corners, and 40 ps of skew moved the offset by at most 2.5 nA (ff_hot).
+
+Full scale moving with the supply
+---------------------------------
+
+With a PMOS phi1 gate on plate A and an NMOS gate on plate B, trimmed parts lost 0.65% at ss_cold and up to 1.15% over 10 samples (trim bench, 10 samples at every corner, before this fix). Half the difference of the charges that the two phi1 gates leave on the plates adds to the full scale, and with opposite gate types that difference holds the NMOS channel charge, which follows VDD. Larger gates made it worse, so it was not settling. We gave both plates the same transmission gate (NMOS 0.6 um, PMOS 1.5 um), which leaves a supply drift of -0.27% at ss from 27 C and 1.8 V to 0 C and 1.7 V in charge-per-clock runs of the core.
+
+Narrow phi1 gate unsettled
+--------------------------
+
+A 0.42 um low-threshold NMOS on plate B, tried to balance the offset, cut I_FS at ss_cold by 0.8% more than at tt, because the kit's threshold rises at the narrowest widths. At 0.6 um and above the ratio of ss_cold to tt no longer changed with width.
+
+NMOS-only SCR-DAC gates too slow at ss_cold
+-------------------------------------------
+
+2 um low-threshold NMOS gates alone settled the plates with a time constant of about 4.6 ns at ss_cold and 1.7 V, where both terminals sit near 0.9 V and the gate has only 0.8 V of drive with body effect. Shortening phi2 by 3 ns then took 1.3% from I_FS. The phi2 gates are transmission gates of 2 um NMOS and 2 um PMOS.
