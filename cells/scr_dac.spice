@@ -33,10 +33,4 @@ xpbc pb P2XB nc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xnar pa P2XL nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpar pa P2XLB nr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
-cw_plate_a pa VSS 5f
-cw_plate_b pb VSS 5f
-cw_rnode nr VSS 4f
-cw_cnode nc VSS 4f
-
 .ends scr_dac

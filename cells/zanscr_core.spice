@@ -54,8 +54,4 @@ xrrst nrst IIN VSS sky130_fd_pr__res_high_po w=0.35 l=29.18 ; 30 kohm keeps C_I 
 * SCR-DAC
 xdac VDD VSS VH VL VCMX IIN P1 P1B P2D P2DB P2X P2XB P2DL P2DLB P2XL P2XLB scr_dac
 
-* WIRE LOADS
-cw_iin IIN VSS 100f ; C_I top-plate mesh, OTA1 gate and pin route
-cw_v1 V1 VSS 100f ; C_I bottom-plate mesh and route to integrator 2
-
 .ends zanscr_core
