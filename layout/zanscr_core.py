@@ -49,7 +49,7 @@ RING = "guard 1 viagl 100 viagr 100"
 TRUNK_WIDTH = 0.5    # as wide as a via2 landing, so that vias leave no notches
 
 NWELL, M1, M2, M3, M4, M5 = (64, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)
-CAPM, BOUNDARY = (89, 44), (235, 4)
+BOUNDARY = (235, 4)
 CUT = {1: (68, 44), 2: (69, 44), 3: (70, 44), 4: (71, 44)}
 METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 LABEL = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5), 5: (72, 5)}
@@ -112,7 +112,7 @@ def boxes(cell, layer):
 
 
 class Master:
-    """A kit device cell moved to the origin, with its terminal shapes."""
+    # a kit device cell moved to the origin, with its terminal shapes
 
     def __init__(self, folder, name):
         library = gdstk.read_gds(str(folder / f"{name}.gds"))
@@ -128,7 +128,6 @@ class Master:
         if mim:
             m4 = sorted(boxes(flat, M4), key=lambda box: box.w)
             self.strip, self.top = m4[0], m4[-1]
-            self.capm = boxes(flat, CAPM)[0]
             return
         outer = Box(-0.115, -0.115, self.width + 0.115, self.height + 0.115)
         inner = [box for box in boxes(flat, M1)
@@ -145,10 +144,9 @@ class Master:
 
 
 class Device:
-    """A placed master: terminal boxes in the coordinates of the cell that holds it."""
+    # a placed master, with its terminal shapes in the coordinates of the cell that holds it
 
     def __init__(self, holder, master, x, y, turn=0):
-        self.master, self.turn = master, turn
         width, height = (master.width, master.height) if turn % 2 == 0 else (master.height, master.width)
         origin = {0: (0, 0), 1: (master.height, 0), 2: (master.width, master.height), 3: (0, master.width)}[turn % 4]
         holder.add(gdstk.Reference(master.cell, (x + origin[0], y + origin[1]), rotation=turn * math.pi / 2))
@@ -157,12 +155,11 @@ class Device:
         def place(box):
             return box.turned(turn, master.width, master.height).moved(x, y)
 
-        self.place = place
         for key in ("stripes", "top_pads", "bottom_pads"):
             if hasattr(master, key):
                 setattr(self, key, [place(box) for box in getattr(master, key)])
         if hasattr(master, "top"):
-            self.top, self.strip, self.capm = place(master.top), place(master.strip), place(master.capm)
+            self.top, self.strip = place(master.top), place(master.strip)
 
 
 # DRAWING
@@ -189,7 +186,7 @@ class Drawing:
         self.rect(layer or METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def via(self, level, x, y, upright=True):
-        """A cut from metal level to level + 1 with its landing pads."""
+        # landings of level and level + 1, then the cut
         if level == 1:
             size, low, high = 0.15, (0.26, 0.33), (0.26, 0.33)
         elif level == 2:
@@ -213,7 +210,7 @@ class Drawing:
 
 
 def strap(draw, y, x0, x1, stripes=(), pads=(), width=0.3):
-    """A metal2 strap with a via on every listed stripe at its height and on every listed gate pad."""
+    # metal2 across a row, with a via on each listed stripe and gate contact
     draw.hline(2, y, x0, x1, width)
     for box in stripes:
         assert box.y0 + 0.1 < y < box.y1 - 0.1, (box.cx, y)
@@ -235,7 +232,7 @@ WELL = 0.265
 
 
 def bank(cell, master, rows, x, y):
-    """Rows of one master: {(row, column): device}, row 0 at the bottom."""
+    # row 0 at the bottom
     return {(r, c): Device(cell, master, x + c * (master.width + GAP), y + r * (master.height + GAP))
             for r, row in enumerate(rows) for c, _ in enumerate(row)}
 
@@ -395,14 +392,18 @@ def draw_core(masters):
     units, dummy_ends = draw_array(core, masters["unit"])
     array_top = max(device.frame.y1 for device in units.values())
     array_bottom = min(device.frame.y0 for device in units.values())
+    array_left = min(device.frame.x0 for device in units.values())
+    array_right = max(device.frame.x1 for device in units.values())
+    # the side trunks are placed for this array, at least 1.34 um from its capm (capm.11)
+    assert array_left - PLATE_TRUNK > 1.6 and V1_TRUNK - array_right > 1.6
     vss_top, vss_bottom = array_top + 1.2, array_bottom - 1.2
     rpair = masters["rpair"]
     rpair_y = vss_bottom - 1.6 - rpair.height
-    BUS = {name: rpair_y - 1.2 - index for index, name in enumerate(BUSES)}
-    EDGE_BOTTOM = BUS[BUSES[-1]] - 1.4
+    bus = {name: rpair_y - 1.2 - index for index, name in enumerate(BUSES)}
+    edge_bottom = bus[BUSES[-1]] - 1.4
     for x, y, direction in dummy_ends:
         core.vline(2, x, y, vss_top if direction > 0 else vss_bottom, 0.4)
-    core.hline(2, vss_top, trunk_x(0) - 0.2, 29.0, 0.6)
+    core.hline(2, vss_top, trunk_x(0) - 0.2, array_right, 0.6)
     core.hline(2, vss_bottom, trunk_x(0) - 0.2, -trunk_x(0) + 0.2, 0.6)
 
     # DAC HALVES
@@ -417,16 +418,16 @@ def draw_core(masters):
                 core.via(2, x, vss_bottom)
             elif name == "VDD":
                 continue
-            elif name in BUS:
-                core.vline(3, x, BUS[name] - 0.3, start, TRUNK_WIDTH)
-                core.via(2, x, BUS[name])
+            elif name in bus:
+                core.vline(3, x, bus[name] - 0.3, start, TRUNK_WIDTH)
+                core.via(2, x, bus[name])
                 if side > 0 and name.startswith("P"):
-                    core.vline(3, x, EDGE_BOTTOM, BUS[name], TRUNK_WIDTH)
-                    port(3, name, x, EDGE_BOTTOM + 0.3)
+                    core.vline(3, x, edge_bottom, bus[name], TRUNK_WIDTH)
+                    port(3, name, x, edge_bottom + 0.3)
             else:
-                core.vline(3, x, EDGE_BOTTOM, start, TRUNK_WIDTH)
-                port(3, name, x, EDGE_BOTTOM + 0.3)
-    for name, y in BUS.items():
+                core.vline(3, x, edge_bottom, start, TRUNK_WIDTH)
+                port(3, name, x, edge_bottom + 0.3)
+    for name, y in bus.items():
         index = TRUNKS_A.index(name)
         core.hline(2, y, trunk_x(index) - 0.2, -trunk_x(index) + 0.2, 0.4)
 
@@ -440,23 +441,24 @@ def draw_core(masters):
     core.vline(2, resistors.frame.x0, resistors.frame.y1 - 0.6, vss_bottom, 0.3)
     (nr_end, iin_end), (nc_end, vcmx_end) = ends[1], ends[2]
     core.via(1, nr_end.cx, nr_end.cy)
-    core.vline(2, nr_end.cx, BUS["nr"], nr_end.cy, 0.3)
+    core.vline(2, nr_end.cx, bus["nr"], nr_end.cy, 0.3)
     core.stack(nc_end.cx, nc_end.cy, 1, 3)
-    core.vline(3, nc_end.cx, BUS["nc"], nc_end.cy, 0.3)
-    core.via(2, nc_end.cx, BUS["nc"], upright=False)
+    core.vline(3, nc_end.cx, bus["nc"], nc_end.cy, 0.3)
+    core.via(2, nc_end.cx, bus["nc"], upright=False)
     core.via(1, iin_end.cx, iin_end.cy)
     iin_stack = resistors.frame.y1 + 0.8
     core.vline(2, iin_end.cx, iin_end.cy, iin_stack, 0.3)
     core.stack(iin_end.cx, iin_stack, 2, 5)
     core.vline(5, iin_end.cx, iin_stack, units[6, 3].top.cy, 2.0)
-    vcmx_y = vcmx_end.cy - 0.4
+    vcmx_x, vcmx_y = resistors.frame.x1 + 2.0, vcmx_end.cy - 0.4
     core.via(1, vcmx_end.cx, vcmx_y, upright=False)
-    core.hline(2, vcmx_y, vcmx_end.cx, 4.0)
-    core.via(2, 4.0, vcmx_y)
-    core.vline(3, 4.0, EDGE_BOTTOM, vcmx_y, TRUNK_WIDTH)
-    port(3, "VCMX", 4.0, EDGE_BOTTOM + 0.3)
+    core.hline(2, vcmx_y, vcmx_end.cx, vcmx_x)
+    core.via(2, vcmx_x, vcmx_y)
+    core.vline(3, vcmx_x, edge_bottom, vcmx_y, TRUNK_WIDTH)
+    port(3, "VCMX", vcmx_x, edge_bottom + 0.3)
 
     plan = ota_plan(masters, vss_top)
+    plan.update(left_top=high, right_top=-low, vss_top=vss_top)
     draw_reset(core, masters, units, vss_top, plan, port)
     draw_ota(core, masters, units, plan, port)
     library.add(cell, *cell.dependencies(True))
@@ -470,7 +472,8 @@ NRST_TRUNK = 34.15
 
 
 def draw_reset(core, masters, units, vss_top, plan, port):
-    resistor = Device(core.cell, masters["rreset"], -4.0, plan["reset"], turn=1)
+    length = masters["rreset"].height
+    resistor = Device(core.cell, masters["rreset"], V1_TRUNK - 0.6 - length, plan["reset"], turn=1)
     iin_end, nrst_end = sorted(resistor.stripes, key=lambda box: box.cx)
     core.stack(iin_end.cx, iin_end.cy, 1, 5, upright=False)
     core.vline(5, iin_end.cx, units[0, 3].top.cy, iin_end.cy, 2.0)
@@ -518,7 +521,7 @@ SINK_ROWS = [["load", "load", "tail"], ["load", "load", "tail"], ["load", "tail"
 
 
 def ota_plan(masters, vss_top):
-    """Trunk and block positions, from the cell sizes."""
+    # trunk and block positions, from the cell sizes
     reset = vss_top + 1.4
     vdd_line = reset + masters["rreset"].width + 1.8
     ota_y = vdd_line + 2.0
@@ -543,11 +546,11 @@ def via2_on(core, x, y):
 
 
 def draw_ota(core, masters, units, plan, port):
-    top, TRUNK = 0.0, plan
+    top = 0.0
 
     # INPUT PAIR, common centroid
     pair = masters["pair"]
-    devices = bank(core.cell, pair, PATTERN, PAIR_X, TRUNK["ota_y"])
+    devices = bank(core.cell, pair, PATTERN, PAIR_X, plan["ota_y"])
     right = max(d.frame.x1 for d in devices.values())
     for r, row in enumerate(PATTERN):
         y0 = devices[r, 0].frame.y0
@@ -557,30 +560,30 @@ def draw_ota(core, masters, units, plan, port):
         sources = [s for d in row_devices for s in d.stripes[0::2]]
         for fraction in (0.1, 0.9):
             y = y0 + body(pair, fraction)
-            strap(core, y, TRUNK["tail"], right, sources)
-            via2_on(core, TRUNK["tail"], y)
+            strap(core, y, plan["tail"], right, sources)
+            via2_on(core, plan["tail"], y)
         y = y0 + body(pair, 0.5)
-        strap(core, y, TRUNK["VSS"], right, ring_sides(row_devices, y0, y0 + pair.height))
-        via2_on(core, TRUNK["VSS"], y)
+        strap(core, y, plan["VSS"], right, ring_sides(row_devices, y0, y0 + pair.height))
+        via2_on(core, plan["VSS"], y)
         for net, group, fraction in (("d1", a, 0.3), ("x", b, 0.7)):
             y = y0 + body(pair, fraction)
-            strap(core, y, PAIR_X, TRUNK[net], [s for d in group for s in d.stripes[1::2]])
-            via2_on(core, TRUNK[net], y)
+            strap(core, y, PAIR_X, plan[net], [s for d in group for s in d.stripes[1::2]])
+            via2_on(core, plan[net], y)
         y = a[0].top_pads[0].cy
-        strap(core, y, TRUNK["IIN"], max(p.cx for d in a for p in d.top_pads), pads=[p for d in a for p in d.top_pads])
-        via2_on(core, TRUNK["IIN"], y)
+        strap(core, y, plan["IIN"], max(p.cx for d in a for p in d.top_pads), pads=[p for d in a for p in d.top_pads])
+        via2_on(core, plan["IIN"], y)
         y = b[0].bottom_pads[0].cy
-        strap(core, y, TRUNK["VCMA"], max(p.cx for d in b for p in d.bottom_pads),
+        strap(core, y, plan["VCMA"], max(p.cx for d in b for p in d.bottom_pads),
               pads=[p for d in b for p in d.bottom_pads])
-        via2_on(core, TRUNK["VCMA"], y)
+        via2_on(core, plan["VCMA"], y)
         if r == 0:
             port(2, "VCMA", EDGE_LEFT + 0.3, y)
-            core.hline(2, y, EDGE_LEFT, TRUNK["VCMA"])
+            core.hline(2, y, EDGE_LEFT, plan["VCMA"])
     pair_top = max(d.frame.y1 for d in devices.values())
 
     # MIRROR, common centroid
     mirror = masters["mirror"]
-    devices = bank(core.cell, mirror, PATTERN, TRUNK["mirror"], TRUNK["ota_y"])
+    devices = bank(core.cell, mirror, PATTERN, plan["mirror"], plan["ota_y"])
     well(core, devices.values())
     right = max(d.frame.x1 for d in devices.values())
     x_line = None
@@ -592,57 +595,57 @@ def draw_ota(core, masters, units, plan, port):
         sources = [s for d in row_devices for s in d.stripes[0::2]]
         for fraction in (0.15, 0.85):
             y = y0 + body(mirror, fraction)
-            strap(core, y, TRUNK["mirror"], TRUNK["VDD_R"], sources + ring_sides(row_devices, y0, y0 + mirror.height))
-            via2_on(core, TRUNK["VDD_R"], y)
+            strap(core, y, plan["mirror"], plan["VDD_R"], sources + ring_sides(row_devices, y0, y0 + mirror.height))
+            via2_on(core, plan["VDD_R"], y)
         for net, group, fraction in (("d1", a, 0.5), ("x", b, 0.65)):
             y = y0 + body(mirror, fraction)
-            end = TRUNK["x_R"] if (net == "x" and r == 0) else right
-            strap(core, y, TRUNK[net], end, [s for d in group for s in d.stripes[1::2]])
-            via2_on(core, TRUNK[net], y)
-            if end == TRUNK["x_R"]:
+            end = plan["x_R"] if (net == "x" and r == 0) else right
+            strap(core, y, plan[net], end, [s for d in group for s in d.stripes[1::2]])
+            via2_on(core, plan[net], y)
+            if end == plan["x_R"]:
                 via2_on(core, end, y)
                 x_line = y
         pads = [p for d in row_devices for p in d.top_pads]
         y = pads[0].cy
-        strap(core, y, TRUNK["d1"], max(p.cx for p in pads), pads=pads)
-        via2_on(core, TRUNK["d1"], y)
+        strap(core, y, plan["d1"], max(p.cx for p in pads), pads=pads)
+        via2_on(core, plan["d1"], y)
     mirror_top = max(d.frame.y1 for d in devices.values())
     for net in ("d1", "x"):
-        core.vline(3, TRUNK[net], TRUNK["ota_y"], max(pair_top, mirror_top), TRUNK_WIDTH)
-    core.vline(3, TRUNK["VDD_R"], TRUNK["vdd_line"], mirror_top, TRUNK_WIDTH)
+        core.vline(3, plan[net], plan["ota_y"], max(pair_top, mirror_top), TRUNK_WIDTH)
+    core.vline(3, plan["VDD_R"], plan["vdd_line"], mirror_top, TRUNK_WIDTH)
 
     # SECOND STAGE, NULLING RESISTOR AND MILLER CAPACITOR
-    stage = Device(core.cell, masters["stage"], TRUNK["stage"], TRUNK["stage_y"])
+    stage = Device(core.cell, masters["stage"], plan["stage"], plan["stage_y"])
     y = stage.frame.y0 + body(masters["stage"], 0.2)
-    strap(core, y, TRUNK["VDD_R"], stage.frame.x1,
+    strap(core, y, plan["VDD_R"], stage.frame.x1,
           stage.stripes[0::2] + ring_sides([stage], stage.frame.y0, stage.frame.y1))
-    via2_on(core, TRUNK["VDD_R"], y)
+    via2_on(core, plan["VDD_R"], y)
     y = stage.frame.y0 + body(masters["stage"], 0.7)
-    strap(core, y, TRUNK["V1"], stage.frame.x1, stage.stripes[1::2])
-    via2_on(core, TRUNK["V1"], y)
+    strap(core, y, plan["V1"], stage.frame.x1, stage.stripes[1::2])
+    via2_on(core, plan["V1"], y)
     y = stage.top_pads[0].cy
-    strap(core, y, TRUNK["x_R"], stage.top_pads[-1].cx, pads=stage.top_pads)
-    via2_on(core, TRUNK["x_R"], y)
+    strap(core, y, plan["x_R"], stage.top_pads[-1].cx, pads=stage.top_pads)
+    via2_on(core, plan["x_R"], y)
 
-    rz = Device(core.cell, masters["rz"], TRUNK["stage"] + 0.5, TRUNK["rz_y"], turn=1)
+    rz = Device(core.cell, masters["rz"], plan["stage"] + 0.5, plan["rz_y"], turn=1)
     x_end, z_end = sorted(rz.stripes, key=lambda box: box.cx)
     core.via(1, x_end.cx, x_end.cy, upright=False)
-    core.hline(2, x_end.cy, TRUNK["x_R"], x_end.cx)
-    via2_on(core, TRUNK["x_R"], x_end.cy)
-    core.vline(3, TRUNK["x_R"], min(x_line, stage.top_pads[0].cy) - 0.3, x_end.cy + 0.3, TRUNK_WIDTH)
+    core.hline(2, x_end.cy, plan["x_R"], x_end.cx)
+    via2_on(core, plan["x_R"], x_end.cy)
+    core.vline(3, plan["x_R"], min(x_line, stage.top_pads[0].cy) - 0.3, x_end.cy + 0.3, TRUNK_WIDTH)
     # the ring reaches VSS on metal4 over the mirror
     core.stack(rz.frame.x0 + 1.0, rz.frame.y0, 1, 4, upright=False)
     core.hline(4, rz.frame.y0, -trunk_x(0) - 0.25, rz.frame.x0 + 1.0, 0.5)
     core.via(3, -trunk_x(0), rz.frame.y0)
 
-    cc = Device(core.cell, masters["miller"], TRUNK["cc"], TRUNK["cc_y"])
+    cc = Device(core.cell, masters["miller"], plan["cc"], plan["cc_y"])
     core.stack(z_end.cx, z_end.cy, 1, 4, upright=False)
     core.vline(4, z_end.cx, z_end.cy, cc.top.y0 + 1.0, 0.6)
-    core.rect(M3, TRUNK["V1"] - 0.25, cc.frame.y0 + 2.0, cc.frame.x0 + 0.1, cc.frame.y0 + 4.0)
+    core.rect(M3, plan["V1"] - 0.25, cc.frame.y0 + 2.0, cc.frame.x0 + 0.1, cc.frame.y0 + 4.0)
 
     # CURRENT SINKS
     for r, names in enumerate(SINK_ROWS):
-        y0 = TRUNK["sink"] + r * (masters["load"].height + GAP)
+        y0 = plan["sink"] + r * (masters["load"].height + GAP)
         x, row_devices = PAIR_X, []
         for name in names:
             row_devices.append((name, Device(core.cell, masters[name], x, y0)))
@@ -651,51 +654,51 @@ def draw_ota(core, masters, units, plan, port):
         right = x - GAP
         master = masters["load"]
         y = y0 + body(master, 0.15)
-        strap(core, y, TRUNK["VSS"], right, [s for d in all_devices for s in d.stripes[0::2]]
+        strap(core, y, plan["VSS"], right, [s for d in all_devices for s in d.stripes[0::2]]
               + ring_sides(all_devices, y0, y0 + master.height))
-        via2_on(core, TRUNK["VSS"], y)
-        for net, kind, fraction, start, end in (("V1", "load", 0.4, PAIR_X, TRUNK["V1"]),
-                                                ("tail", "tail", 0.6, TRUNK["tail"], right),
-                                                ("IB1", "bias", 0.8, TRUNK["IB1"], right)):
+        via2_on(core, plan["VSS"], y)
+        for net, kind, fraction, start, end in (("V1", "load", 0.4, PAIR_X, plan["V1"]),
+                                                ("tail", "tail", 0.6, plan["tail"], right),
+                                                ("IB1", "bias", 0.8, plan["IB1"], right)):
             drains = [s for name, d in row_devices if name == kind for s in d.stripes[1::2]]
             if not drains:
                 continue
             y = y0 + body(master, fraction)
             strap(core, y, start, end, drains)
-            via2_on(core, TRUNK[net], y)
+            via2_on(core, plan[net], y)
         pads = [p for d in all_devices for p in d.top_pads]
         y = pads[0].cy
-        strap(core, y, TRUNK["IB1"], max(p.cx for p in pads), pads=pads)
-        via2_on(core, TRUNK["IB1"], y)
+        strap(core, y, plan["IB1"], max(p.cx for p in pads), pads=pads)
+        via2_on(core, plan["IB1"], y)
         if r == 0:
-            core.hline(2, y, EDGE_LEFT, TRUNK["IB1"])
+            core.hline(2, y, EDGE_LEFT, plan["IB1"])
             port(2, "IB1", EDGE_LEFT + 0.3, y)
         top = y0 + master.height
 
     # TRUNKS
-    core.vline(3, TRUNK["VSS"], 0.0, top, TRUNK_WIDTH)
-    core.via(2, TRUNK["VSS"], units[0, 0].frame.y1 + 1.2)
-    core.vline(3, TRUNK["tail"], TRUNK["ota_y"], top, TRUNK_WIDTH)
-    core.vline(3, TRUNK["VCMA"], TRUNK["ota_y"], pair_top, TRUNK_WIDTH)
-    core.vline(3, TRUNK["IB1"], TRUNK["sink"], top, TRUNK_WIDTH)
+    core.vline(3, plan["VSS"], plan["left_top"] - 1.0, top, TRUNK_WIDTH)
+    core.via(2, plan["VSS"], plan["vss_top"])
+    core.vline(3, plan["tail"], plan["ota_y"], top, TRUNK_WIDTH)
+    core.vline(3, plan["VCMA"], plan["ota_y"], pair_top, TRUNK_WIDTH)
+    core.vline(3, plan["IB1"], plan["sink"], top, TRUNK_WIDTH)
     iin_y = units[0, 3].top.cy
     core.hline(5, iin_y, EDGE_LEFT, units[0, 1].top.cx, 2.0)
     port(5, "IIN", EDGE_LEFT + 1.0, iin_y)
-    core.stack(TRUNK["IIN"], iin_y, 3, 5)
-    core.vline(3, TRUNK["IIN"], iin_y, pair_top, TRUNK_WIDTH)
-    for x in (TRUNK["VDD"], -TRUNK["VDD"]):
-        core.vline(3, x, 0.0 if x < 0 else 6.0, TRUNK["vdd_line"] + 0.3, TRUNK_WIDTH)
-    for x in (TRUNK["VDD"], -TRUNK["VDD"], TRUNK["VDD_R"]):
-        core.via(3, x, TRUNK["vdd_line"])
-    core.hline(4, TRUNK["vdd_line"], TRUNK["VDD"] - 0.3, TRUNK["VDD_R"] + 0.3, 0.8)
-    core.vline(3, -trunk_x(0), 0.0, TRUNK["rz_y"] + 0.3, TRUNK_WIDTH)
-    core.hline(4, TRUNK["v1_jog"], V1_TRUNK - 0.25, TRUNK["V1"] + 0.25, 0.5)
-    core.via(3, V1_TRUNK, TRUNK["v1_jog"])
-    core.via(3, TRUNK["V1"], TRUNK["v1_jog"])
-    core.vline(3, TRUNK["V1"], TRUNK["v1_jog"] - 0.25, top, TRUNK_WIDTH)
-    port(3, "V1", TRUNK["V1"], top - 0.3)
-    port(3, "VSS", TRUNK["VSS"], top - 0.3)
-    port(3, "VDD", TRUNK["VDD_R"], mirror_top - 0.3)
+    core.stack(plan["IIN"], iin_y, 3, 5)
+    core.vline(3, plan["IIN"], iin_y, pair_top, TRUNK_WIDTH)
+    for x, start in ((plan["VDD"], plan["left_top"]), (-plan["VDD"], plan["right_top"])):
+        core.vline(3, x, start - 1.0, plan["vdd_line"] + 0.3, TRUNK_WIDTH)
+    for x in (plan["VDD"], -plan["VDD"], plan["VDD_R"]):
+        core.via(3, x, plan["vdd_line"])
+    core.hline(4, plan["vdd_line"], plan["VDD"] - 0.3, plan["VDD_R"] + 0.3, 0.8)
+    core.vline(3, -trunk_x(0), plan["right_top"] - 1.0, plan["rz_y"] + 0.3, TRUNK_WIDTH)
+    core.hline(4, plan["v1_jog"], V1_TRUNK - 0.25, plan["V1"] + 0.25, 0.5)
+    core.via(3, V1_TRUNK, plan["v1_jog"])
+    core.via(3, plan["V1"], plan["v1_jog"])
+    core.vline(3, plan["V1"], plan["v1_jog"] - 0.25, top, TRUNK_WIDTH)
+    port(3, "V1", plan["V1"], top - 0.3)
+    port(3, "VSS", plan["VSS"], top - 0.3)
+    port(3, "VDD", plan["VDD_R"], mirror_top - 0.3)
 
 
 # BUILD
