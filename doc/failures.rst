@@ -97,3 +97,33 @@ OTA1 offset over the limit at the fixed mismatch seeds
 ------------------------------------------------------
 
 With a pair of 240 um2 a side and a mirror of 96 um2 a side at gm/ID 10, the kit's coefficients gave an estimate of 0.53 mV of offset sigma, and 100 samples of the ota1 bench at tt gave 0.58 mV. The ten fixed seeds still reached 1.84 mV at tt and 1.90 mV at ff_hot, against 1.5 mV. Sample 8 draws a pair difference of 3.2 sigma and a mirror difference of 2.0 sigma with the same sign, and sample 10 a mirror difference of 3.1 sigma. We grew the pair to 360 um2 and the mirror to 189 um2 a side at gm/ID 9, which brings the estimate to 0.36 mV and the worst of the ten samples to 1.38 mV at ff_hot. Note that the draws follow the order of the instances in the netlist, so reordering the fingers changes which samples are worst.
+
+Guard-ring corners of the generated devices
+-------------------------------------------
+
+The first drawn core took every device from the kit's Magic generator with metal1 on all four sides of its guard ring. KLayout's deck then found mcon spacing faults (ct.2) and metal1 width faults (m1.1) at every ring corner, and a generated device fails the same way on its own. With metal1 on the left and right sides only, the corners are clean, so every ring is now connected from those sides.
+
+Abutted guard rings
+-------------------
+
+The first draft let neighbouring devices share their guard rings. Where the cells differ in width, as in the current-sink rows, the contact rows of a shared side did not line up, and the first ``signoff run signoff/zanscr_core.toml --only drc,lvs,pex`` found several hundred licon and mcon spacing faults (licon.2, ct.2). Where four rings met, the chamfered metal1 corners left slivers and holes (m1.1, m1.2, m1.7). The rings now stand 0.85 um apart, which keeps the implants of neighbouring rings 0.43 um apart, and each PMOS group gets one n-well over all of its devices so that the gap does not split the well.
+
+Unused gate contacts under the metal1 area
+------------------------------------------
+
+The generator puts a gate contact at both ends of every finger. On the devices of L = 0.15 and 0.35 um each contact is a metal1 island of 0.067 to 0.071 um2, under the 0.083 um2 minimum (m1.6). Contacts that carry a via gain a landing and pass, but the unused ones failed in both decks. The script now adds a 0.33 by 0.26 um pad to every gate contact of a generated cell.
+
+Via cuts 5 nm off size
+----------------------
+
+Vias whose centres fell halfway between two points of the 5 nm grid came out 0.145 or 0.155 um wide, because each edge was snapped to the grid on its own (via.1a and via2.1a in KLayout's deck). Centres are now snapped first and the exact sizes added to them.
+
+Crowded trunks
+--------------
+
+Via2 landings of 0.5 um stood out from the 0.4 um metal3 trunks. Two landings 0.17 um apart on one trunk left a notch, and one landing came within 0.2 um of the next trunk, which both decks read as metal3 spacing faults (m3.2). Straps from two blocks that met one trunk 0.17 to 0.39 um apart also broke the via2 and metal2 spacing (via2.2, m2.2). Trunks are now as wide as a via2 landing (0.5 um), and the straps that share a trunk sit at least 0.67 um apart.
+
+Plate routes coupled to the virtual ground
+------------------------------------------
+
+In the first extraction (``signoff extract signoff/zanscr_core.toml``) the route of plate A, which runs on metal4 in the 0.78 um gap between the C_R row and the row above, coupled 2.6 fF to IIN through the C_I top plates beside it, and plate B 2.5 fF. That charge enters the virtual ground directly. Because the plates swing in opposite directions about VCMX, equal couplings mostly cancel, but their difference does not. We widened the row pitch from 7.1 to 8.0 um and put VSS shields on metal4 on both sides of each route. The same extraction of the final layout gives 0.58 fF for plate A and 0.44 fF for plate B.

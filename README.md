@@ -25,7 +25,7 @@ A positive input current ramps V1 down, V2 up and V3 down, and D = 1 when V3 is 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit ea7f71f on 2026-12-22 (`signoff run signoff/zanscr.toml`, 8 cores), and every one is from the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and the model rows are not measured because the model is not built yet. The worst value over the row's corners is given, with where it occurred.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit ea7f71f on 2026-12-22 (`signoff run signoff/zanscr.toml`, 8 cores), and every one is from the schematic netlists with estimated wire loads. No layout was drawn at that commit, so no figure is from an extracted layout, and the model rows are not measured because the model is not built yet. The worst value over the row's corners is given, with where it occurred.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -54,6 +54,31 @@ The loop1 bench also prints the reset-mode margin, which was at least 71 deg at 
 
 The open items, which CI prints, are in signoff/pending. The design review is in doc/design_review.rst and the design failures met so far are in doc/failures.rst.
 
+## Drawn core
+
+The first integrator and the SCR-DAC (zanscr_core) are drawn by layout/zanscr_core.py, which places and wires device cells drawn by the PDK's own Magic generators. C_R and C_I share one 7 by 7 array of 62.5 fF units. The two C_R units sit in the middle row on either side of the centre, the second turned by 180 degrees, and the gates of plate B are those of plate A turned by 180 degrees about the array centre, so that both plates see the same wiring. The seven dummy units have both plates on VSS. The OTA1 input pair and mirror are common-centroid (ABBA over BAAB). doc/zanscr_core_layout.png shows the layout.
+
+signoff/zanscr_core.toml checks the core alone with KLayout's deck and Magic's full rules, netgen LVS and Magic's extraction, and runs the loop1 bench on the extracted netlist at every corner. A planted fault that leaves eight C_I top plates unconnected is caught by LVS. The figures below come from `signoff run signoff/zanscr_core.toml -j 2` at commit 6b111e3 (SIGNOFF PASS), all from the extracted layout.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| loop1 unity gain, normal mode (MHz) | 26.5 | 31.0 | 24.2 | 20.9 |
+| loop1 phase margin, normal mode (deg), core_loop_pm | 67.3 | 62.0 | 67.8 | 65.7 |
+| loop1 phase margin, reset mode (deg) | 65.1 | 61.5 | 66.4 | 61.3 |
+
+| Figure | Value |
+|---|---|
+| DRC errors (KLayout and Magic) | 0 |
+| LVS | 81 devices and 21 ports match |
+| Cell area | 17,590 um2 |
+| Extracted wiring capacitance | 1186 fF |
+| Plate A wiring to every net but plate B | 17.79 fF |
+| Plate B wiring to every net but plate A | 17.71 fF |
+| IIN wiring, of which 159 fF to V1 | 259 fF |
+| V1 wiring | 379 fF |
+
+signoff/zanscr.toml still simulates the schematic of zanscr_core, which no longer carries estimated wire loads, so its rows are not yet judged on the extracted core.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -69,17 +94,19 @@ The open items, which CI prints, are in signoff/pending. The design review is in
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/zanscr.toml` runs every bench of the configuration at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. The locked rows are in signoff/zanscr.limits.toml, an exact copy of the specification's lock.
+The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. `signoff run signoff/zanscr.toml` runs every bench of the configuration at the corners of the specification, with fixed-seed mismatch where a row asks for it, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. The locked rows are in signoff/zanscr.limits.toml, an exact copy of the specification's lock. The drawn core has its own configuration, signoff/zanscr_core.toml, with its locked rows in signoff/zanscr_core.limits.toml.
 
 ## Running
 
 | Command | What it does |
 |---|---|
 | `make` | the dc bench at the typical corner, printing the ones density |
-| `make test` | the test command: gm/ID tables, loop design, pytest, then `signoff run signoff/zanscr.toml` whole, then the open items |
+| `make test` | the test command: gm/ID tables, loop design, pytest, the core layout, then `signoff run` whole on each configuration, then the open items |
 | `make tables`, `make loop` | the gm/ID tables in build/gmid and the loop design values |
+| `make layout` | the device cells from Magic's generators, then build/gds/zanscr_core.gds |
+| `make layout-png` | the picture of the core layout in doc/, with KLayout |
 
-CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
+CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
 
 The same CI run took 14 minutes of wall time on 8 cores and 83 CPU minutes in all. The whole-modulator deck ran at 2.5 to 2.8 us of simulated time per CPU minute (the dc bench's sim_us_per_cpu_minute at the four corners), so each dc point takes about 6 CPU minutes. On a 2-core machine we estimate about 45 minutes for CI, which is inside the 120-minute limit.
 
@@ -90,6 +117,7 @@ The same CI run took 14 minutes of wall time on 8 cores and 83 CPU minutes in al
 | cells/ | one hand-written SPICE subcircuit a block, and the top level zanscr.spice |
 | design/ | gm/ID and delay tables made in ngspice, sizing scripts that print the netlists' sizes, and the loop design |
 | benches/ | ngspice decks and the command benches in Python (whole modulator, charge per clock, trim) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the gdstk script that draws zanscr_core, and the script that renders its picture |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the picture of the core layout |
