@@ -1,10 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STUDIES := studies/crossings.toml
 JOBS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+DEVICES := build/gds/devices
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 BLOCK_BENCHES := loop1 trim ota1 loop2 loop3 dac_rz comparator clockgen vfs bias
 
-.PHONY: all dc tables loop test pytest signoff pending crossings convergence clean
+.PHONY: all dc tables loop layout layout-png test pytest signoff pending crossings convergence clean
 
 all: dc
 
@@ -17,11 +19,21 @@ loop:
 dc:
 	signoff sim signoff/zanscr.toml dc --corner tt --out build/signoff/dc_tt | grep -E '^dc tt:|^row (dc_density_tt|power)\b'
 
+# the kit's Magic generators draw the device cells, then the script places and wires them
+layout:
+	python3 layout/zanscr_core.py --devices $(DEVICES) --script
+	cd $(DEVICES) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc devices.tcl > magic.log 2>&1
+	python3 layout/zanscr_core.py --devices $(DEVICES) --out build/gds/zanscr_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=build/gds/zanscr_core.gds -rd png=doc/zanscr_core_layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 pytest: tables loop
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole; a failure in one still runs the others
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
