@@ -1,76 +1,76 @@
-* Written by design/size_ladder.py --netlist for a centre V_FS of 0.2873 V; edit the script, not this file.
+* Written by design/size_ladder.py --netlist for a centre V_FS of 0.2627 V; edit the script, not this file.
 .subckt ref_ladder VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VH VL VCMX VCMA VCMB
 
 * LADDER, 300 UA
-xrtop VREF h31 sky130_fd_pr__res_generic_po w=20.00 l=180.07 $ 435.2 Ohm
-xrmidh h0 VCMX sky130_fd_pr__res_generic_po w=20.00 l=169.69 $ 410.1 Ohm
-xrmidl VCMX l0 sky130_fd_pr__res_generic_po w=20.00 l=169.69
-xrbot l31 VSS sky130_fd_pr__res_generic_po w=10.00 l=504.46 $ 2445.2 Ohm
+xrtop VREF h31 sky130_fd_pr__res_generic_po w=20.00 l=199.59 $ 482.4 Ohm
+xrmidh h0 VCMX sky130_fd_pr__res_generic_po w=20.00 l=155.30 $ 375.3 Ohm
+xrmidl VCMX l0 sky130_fd_pr__res_generic_po w=20.00 l=155.30
+xrbot l31 VSS sky130_fd_pr__res_generic_po w=10.00 l=514.19 $ 2492.4 Ohm
 
-* TRIM STRINGS, 2 X 31 UNITS OF 4.669 OHM AND 400 UM2
+* TRIM STRINGS, 2 X 31 UNITS OF 4.269 OHM AND 400 UM2
 * Code k takes h_k above VCMX and l_k below it, so the two taps move apart by one unit each per code.
-xuh0 h1 h0 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh1 h2 h1 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh2 h3 h2 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh3 h4 h3 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh4 h5 h4 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh5 h6 h5 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh6 h7 h6 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh7 h8 h7 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh8 h9 h8 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh9 h10 h9 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh10 h11 h10 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh11 h12 h11 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh12 h13 h12 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh13 h14 h13 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh14 h15 h14 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh15 h16 h15 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh16 h17 h16 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh17 h18 h17 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh18 h19 h18 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh19 h20 h19 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh20 h21 h20 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh21 h22 h21 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh22 h23 h22 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh23 h24 h23 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh24 h25 h24 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh25 h26 h25 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh26 h27 h26 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh27 h28 h27 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh28 h29 h28 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh29 h30 h29 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xuh30 h31 h30 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul0 l0 l1 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul1 l1 l2 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul2 l2 l3 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul3 l3 l4 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul4 l4 l5 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul5 l5 l6 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul6 l6 l7 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul7 l7 l8 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul8 l8 l9 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul9 l9 l10 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul10 l10 l11 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul11 l11 l12 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul12 l12 l13 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul13 l13 l14 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul14 l14 l15 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul15 l15 l16 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul16 l16 l17 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul17 l17 l18 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul18 l18 l19 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul19 l19 l20 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul20 l20 l21 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul21 l21 l22 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul22 l22 l23 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul23 l23 l24 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul24 l24 l25 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul25 l25 l26 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul26 l26 l27 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul27 l27 l28 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul28 l28 l29 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul29 l29 l30 sky130_fd_pr__res_generic_po w=64.29 l=6.22
-xul30 l30 l31 sky130_fd_pr__res_generic_po w=64.29 l=6.22
+xuh0 h1 h0 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh1 h2 h1 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh2 h3 h2 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh3 h4 h3 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh4 h5 h4 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh5 h6 h5 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh6 h7 h6 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh7 h8 h7 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh8 h9 h8 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh9 h10 h9 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh10 h11 h10 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh11 h12 h11 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh12 h13 h12 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh13 h14 h13 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh14 h15 h14 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh15 h16 h15 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh16 h17 h16 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh17 h18 h17 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh18 h19 h18 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh19 h20 h19 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh20 h21 h20 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh21 h22 h21 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh22 h23 h22 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh23 h24 h23 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh24 h25 h24 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh25 h26 h25 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh26 h27 h26 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh27 h28 h27 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh28 h29 h28 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh29 h30 h29 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xuh30 h31 h30 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul0 l0 l1 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul1 l1 l2 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul2 l2 l3 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul3 l3 l4 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul4 l4 l5 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul5 l5 l6 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul6 l6 l7 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul7 l7 l8 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul8 l8 l9 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul9 l9 l10 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul10 l10 l11 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul11 l11 l12 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul12 l12 l13 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul13 l13 l14 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul14 l14 l15 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul15 l15 l16 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul16 l16 l17 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul17 l17 l18 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul18 l18 l19 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul19 l19 l20 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul20 l20 l21 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul21 l21 l22 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul22 l22 l23 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul23 l23 l24 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul24 l24 l25 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul25 l25 l26 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul26 l26 l27 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul27 l27 l28 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul28 l28 l29 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul29 l29 l30 sky130_fd_pr__res_generic_po w=67.23 l=5.95
+xul30 l30 l31 sky130_fd_pr__res_generic_po w=67.23 l=5.95
 
 * LOWER SELECTION TREE
 * Low-threshold NMOS pass switches, on VL between 0.73 and 0.79 V.

@@ -168,7 +168,7 @@ def netlist(vfs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vfs", type=float, default=0.2873, help="loaded centre V_FS in V (0.25 to 0.32)")
+    parser.add_argument("--vfs", type=float, default=0.2627, help="loaded centre V_FS in V (0.25 to 0.32)")
     parser.add_argument("--netlist", action="store_true", help="write cells/ref_ladder.spice")
     args = parser.parse_args()
     if not 0.25 <= args.vfs <= 0.32:
