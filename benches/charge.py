@@ -2,7 +2,7 @@
 from spice import PERIOD, BenchError, includes, run, supplies, trim_sources
 
 NOMINAL_CODE = 15               # untrimmed part
-TRIM_STEP = 0.00975             # nominal ladder step, share of the centre V_FS
+TRIM_STEP = 0.00978             # nominal ladder step, share of the centre V_FS
 TRIM_CENTRE = 15.5
 TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions

@@ -9,11 +9,11 @@ V_BENCH = 1.200          # bench reference
 R_SOURCE = 10.0          # bench source resistance
 V_CMX = 0.900
 I_LADDER = 300e-6        # holds the VCMX source resistance under 1 kOhm at res high and 85 C
-STEP = 0.00975           # of the centre V_FS
+STEP = 0.00978           # of the centre V_FS
 CODES = 32
 I_DAC = 750e-9           # drawn from VH and returned into VL by the SCR-DAC
-R_TREE_HIGH = 1080.0     # five PMOS switches at tt, from the vfs bench
-R_TREE_LOW = 440.0       # five NMOS switches at tt
+R_TREE_HIGH = 540.0      # five PMOS switches at tt
+R_TREE_LOW = 220.0       # five NMOS switches at tt
 UNIT_AREA = 400.0        # um2, twice the mismatch floor for 1% steps
 SHEET = 48.2             # res_generic_po, ohm per square
 DELTA_W = 0.056          # electrical width loss, um
@@ -91,10 +91,10 @@ def tree(prefix, string, out, nfet, gate_zero, gate_one):
         for k, node in enumerate(nodes):
             gate = (gate_one if k % 2 else gate_zero).format(bit=level)
             if nfet:
-                device = f"sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58"
+                device = "sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58"
                 body = "VSS"
             else:
-                device = f"sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58"
+                device = "sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58"
                 body = "VREF"
             lines.append(f"x{prefix}{level}_{k} {node} {gate} {merged[k // 2]} {body} {device}")
         nodes = merged
@@ -123,14 +123,15 @@ def netlist(vfs):
     out += [
         "",
         "* LOWER SELECTION TREE",
-        "* Low-threshold NMOS pass switches, on VL between 0.73 and 0.79 V.",
+        "* Low-threshold NMOS pass switches, on VL between 0.74 and 0.79 V. They carry the DAC's 750 nA, so",
+        "* their width keeps the code-dependent part of that drop under a tenth of a step.",
     ]
     out += tree("sl", "l", "VL", True, "trim{bit}_b", "trim{bit}_t")
     out += [
         "",
         "* UPPER SELECTION TREE",
         "* Low-threshold PMOS with their wells on VREF, because VH sits between 1.02 and 1.07 V, where an NMOS",
-        "* with 1.7 V on its gate is nearly off at ss_cold. A 40 um switch holds the tree near 1.3 kOhm there.",
+        "* with 1.7 V on its gate is nearly off at ss_cold. An 80 um switch holds the tree near 0.7 kOhm there.",
     ]
     out += tree("sh", "h", "VH", False, "trim{bit}_t", "trim{bit}_b")
     out += ["", "* TRIM BUFFERS"]

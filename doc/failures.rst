@@ -178,3 +178,8 @@ Plate routes coupled to the virtual ground
 ------------------------------------------
 
 In the first extraction (``signoff extract signoff/zanscr_core.toml``) the route of plate A, which runs on metal4 in the 0.78 um gap between the C_R row and the row above, coupled 2.6 fF to IIN through the C_I top plates beside it, and plate B 2.5 fF. That charge enters the virtual ground directly. Because the plates swing in opposite directions about VCMX, equal couplings mostly cancel, but their difference does not. We widened the row pitch from 7.1 to 8.0 um and put VSS shields on metal4 on both sides of each route. The same extraction of the final layout gives 0.58 fF for plate A and 0.44 fF for plate B.
+
+Largest trim step at the limit after re-centring
+------------------------------------------------
+
+Once the ladder was re-centred for the drawn plates, the vfs bench gave a largest step of 0.990% at ss_cold with 10 samples, against 1.0%. The centre V_FS had fallen to 0.263 V, so the unit fell to 4.3 Ohm, and the trees' drop under the DAC's 750 nA, which shrinks as the code rises, became a larger share of a step. Wider tree switches (40 um NMOS, 80 um PMOS) took the largest step to 0.983% but left the spans at 15.00%. With the nominal step raised from 0.975% to 0.978%, the same bench gave steps of 0.979 to 0.987% and spans of at least 15.05% over the four corners and 10 samples.
