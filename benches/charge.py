@@ -7,25 +7,39 @@ TRIM_CENTRE = 15.5
 TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
-CYCLES = 6
-HOLD_CYCLES = 4
-STEP = 0.05e-9                  # halving it moves I_FS by under 0.01% (make convergence)
+CYCLES = 4                      # D alternates, so the last two are settled
+HOLD_CYCLES = 3
+STEP = 0.05e-9                  # halving it moves I_FS by about 0.03% (make convergence)
+
+
+def bit_sources(vdd, cycles):
+    """Q and QB through 1 kOhm, D = 1 in even cycles and 0 in odd ones, changing early in phi1."""
+    first = PERIOD / 4
+    q_points, qb_points = [(0, vdd)], [(0, 0)]
+    for cycle in range(1, cycles):
+        edge = first + cycle * PERIOD + 5e-9
+        level = vdd if cycle % 2 == 0 else 0
+        q_points += [(edge, vdd - level), (edge + 1e-9, level)]
+        qb_points += [(edge, level), (edge + 1e-9, vdd - level)]
+    q = " ".join(f"{time:g} {level:g}" for time, level in q_points)
+    qb = " ".join(f"{time:g} {level:g}" for time, level in qb_points)
+    return f"vq q_s 0 pwl({q})\nrq q_s q 1k\nvqb qb_s 0 pwl({qb})\nrqb qb_s qb 1k"
 
 
 def charge_deck(where, code, vdd=None, temp=None, step=STEP):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
     The first holds RST high, which makes OTA1 a follower with C_I shorted through its 30 kOhm,
-    and reads where OTA1 puts the virtual ground. The second holds IIN and V1 at that voltage,
-    forces D = 1 for half the cycles and D = 0 for the rest through clockgen's Q and QB pins, and
-    integrates the virtual-ground current over the last cycle of each. Both plates of C_I sit
-    at the same voltage, so OTA1's drift moves no charge and the current is the DAC's alone.
+    and reads how far from VCMA OTA1 puts the virtual ground. The second holds IIN and V1 that far
+    from VCMA, as OTA1 would, and integrates the virtual-ground current over one clock with D = 1
+    and the next with D = 0. Both plates of C_I follow the same voltage, so the current is the
+    DAC's alone. D alternates from the first clock, as near zero input, because a run of equal bits
+    steps VCMX by about 1 mV and VCMA follows it 40 ns late.
 
     vdd and temp override the corner's, which holds the mismatch sample and process.
     """
     vdd = where.vdd if vdd is None else vdd
     first = PERIOD / 4          # first rising CLK edge
-    switch = first + CYCLES // 2 * PERIOD + 5e-9
     stop = first + CYCLES * PERIOD
     hold_stop = first + HOLD_CYCLES * PERIOD
     override = "" if temp is None else f".temp {temp:g}"
@@ -36,13 +50,11 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP):
 {supplies(vdd)}
 {trim_sources(code, vdd)}
 vrst rst 0 {{{vdd:g}*(1 - held)}}
-vq q_s 0 pwl(0 {vdd} {switch:g} {vdd} {switch + 1e-9:g} 0)
-rq q_s q 1k
-vqb qb_s 0 pwl(0 0 {switch:g} 0 {switch + 1e-9:g} {vdd})
-rqb qb_s qb 1k
-viin iin_s 0 0.9
+{bit_sources(vdd, max(CYCLES, HOLD_CYCLES))}
+evg vg_s 0 vcma 0 1
+viin iin_s vg_s 0
 rhold_iin iin_s iin {{1e12 - held*(1e12 - 1)}}
-vv1 v1_s 0 0.9
+vv1 v1_s vg_s 0
 rhold_v1 v1_s v1 {{1e12 - held*(1e12 - 1)}}
 xbias vdd 0 ibias ib1 ib2 ib3 id2 id3 bias
 xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
@@ -52,16 +64,16 @@ cdout dout 0 10f
 .options method=gear reltol=1e-4
 .control
 tran {step:g} {hold_stop:g}
-meas tran vg avg v(iin) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
-meas tran vcmx_held avg v(vcmx) from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
-let vg_offset_mv = (vg - vcmx_held)*1e3
+let vg_distance = v(iin) - v(vcma)
+meas tran vg_offset avg vg_distance from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
+let vg_offset_mv = vg_offset*1e3
 print vg_offset_mv
 alterparam held = 1
 reset
-alter viin dc = $&vg
-alter vv1 dc = $&vg
+alter viin dc = $&vg_offset
+alter vv1 dc = $&vg_offset
 tran {step:g} {stop:g}
-meas tran q_one integ i(viin) from={first + (CYCLES // 2 - 1) * PERIOD:g} to={first + CYCLES // 2 * PERIOD:g}
+meas tran q_one integ i(viin) from={first + (CYCLES - 2) * PERIOD:g} to={first + (CYCLES - 1) * PERIOD:g}
 meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g}
 .endc
 .end
@@ -70,7 +82,7 @@ meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g
 
 def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
-    and the virtual ground's distance from VCMX in mV."""
+    and the virtual ground's distance from VCMA in mV."""
     name = f"charge_{code}{label}"
     _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step), ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]

@@ -44,6 +44,7 @@ cdout dout 0 10f
 .tran 0.1n {stop:g}
 .control
 set wr_singlescale
+set numdgt=12
 save v(clk) v(dout) i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
 run
 wrdata modulator.txt v(clk) v(dout)

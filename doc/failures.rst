@@ -183,3 +183,8 @@ Largest trim step at the limit after re-centring
 ------------------------------------------------
 
 Once the ladder was re-centred for the drawn plates, the vfs bench gave a largest step of 0.990% at ss_cold with 10 samples, against 1.0%. The centre V_FS had fallen to 0.263 V, so the unit fell to 4.3 Ohm, and the trees' drop under the DAC's 750 nA, which shrinks as the code rises, became a larger share of a step. Wider tree switches (40 um NMOS, 80 um PMOS) took the largest step to 0.983% but left the spans at 15.00%. With the nominal step raised from 0.975% to 0.978%, the same bench gave steps of 0.979 to 0.987% and spans of at least 15.05% over the four corners and 10 samples.
+
+Charge per clock drifting with runs of equal bits
+-------------------------------------------------
+
+The charge deck forced D = 1 for three clocks and then D = 0 for three, and held the virtual ground at a fixed voltage. On the extracted core the charge still moved by 0.13% from the second to the third clock of a run (tt, code 14). A run of equal bits sends the DAC's charge through VCMX in one direction and steps it by about 1 mV, and with the virtual ground fixed that step is a 3 nA error. In the modulator OTA1 holds the virtual ground on VCMA, which follows VCMX. The deck now alternates D from the first clock and holds the virtual ground at VCMA plus OTA1's measured offset, as OTA1 would. The charge then settles within 0.01% from the third clock, so the deck measures the third and fourth clocks, and it runs 30% shorter.
