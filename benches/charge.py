@@ -8,8 +8,9 @@ TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
 CYCLES = 4                      # D alternates, so the last two are settled
-HOLD_CYCLES = 3
-STEP = 0.05e-9                  # halving it moves I_FS by about 0.03% (make convergence)
+STEP = 0.05e-9                  # make convergence halves it
+RELTOL = 1e-4                   # enough for I_FS
+RELTOL_OFFSET = 1e-5            # the offset, a difference of two charges, needs this
 
 
 def bit_sources(vdd, cycles):
@@ -26,11 +27,11 @@ def bit_sources(vdd, cycles):
     return f"vq q_s 0 pwl({q})\nrq q_s q 1k\nvqb qb_s 0 pwl({qb})\nrqb qb_s qb 1k"
 
 
-def charge_deck(where, code, vdd=None, temp=None, step=STEP):
+def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
-    The first holds RST high, which makes OTA1 a follower with C_I shorted through its 30 kOhm,
-    and reads how far from VCMA OTA1 puts the virtual ground. The second holds IIN and V1 that far
+    The first, an operating point with RST high, makes OTA1 a follower with C_I shorted through its
+    30 kOhm and reads how far from VCMA OTA1 puts the virtual ground. The second holds IIN and V1 that far
     from VCMA, as OTA1 would, and integrates the virtual-ground current over one clock with D = 1
     and the next with D = 0. Both plates of C_I follow the same voltage, so the current is the
     DAC's alone. D alternates from the first clock, as near zero input, because a run of equal bits
@@ -41,7 +42,6 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP):
     vdd = where.vdd if vdd is None else vdd
     first = PERIOD / 4          # first rising CLK edge
     stop = first + CYCLES * PERIOD
-    hold_stop = first + HOLD_CYCLES * PERIOD
     override = "" if temp is None else f".temp {temp:g}"
     return f"""* core charge per clock
 {includes(where, top=False)}
@@ -50,7 +50,7 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP):
 {supplies(vdd)}
 {trim_sources(code, vdd)}
 vrst rst 0 {{{vdd:g}*(1 - held)}}
-{bit_sources(vdd, max(CYCLES, HOLD_CYCLES))}
+{bit_sources(vdd, CYCLES)}
 evg vg_s 0 vcma 0 1
 viin iin_s vg_s 0
 rhold_iin iin_s iin {{1e12 - held*(1e12 - 1)}}
@@ -61,11 +61,10 @@ xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
 xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
 xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 cdout dout 0 10f
-.options method=gear reltol=1e-4
+.options method=gear reltol={reltol:g}
 .control
-tran {step:g} {hold_stop:g}
-let vg_distance = v(iin) - v(vcma)
-meas tran vg_offset avg vg_distance from={hold_stop - 2 * PERIOD:g} to={hold_stop:g}
+op
+let vg_offset = v(iin) - v(vcma)
 let vg_offset_mv = vg_offset*1e3
 print vg_offset_mv
 alterparam held = 1
@@ -80,11 +79,11 @@ meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g
 """
 
 
-def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP):
+def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP, reltol=RELTOL):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
     and the virtual ground's distance from VCMA in mV."""
     name = f"charge_{code}{label}"
-    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step), ("q_one", "q_zero", "vg_offset_mv"))
+    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step, reltol), ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 
 

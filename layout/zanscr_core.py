@@ -16,7 +16,7 @@ MOS = {
     "stage": ("pfet_01v8", 4.2, 0.75, 10),       # xm6, m=10
     "reset_n": ("nfet_01v8", 4.0, 0.15, 1),      # xnrst
     "reset_p": ("pfet_01v8", 8.0, 0.15, 1),      # xprst
-    "phi1_n": ("nfet_01v8_lvt", 0.85, 0.15, 1),  # xna, xnb
+    "phi1_n": ("nfet_01v8_lvt", 0.9, 0.15, 1),   # xna, xnb
     "phi1_p": ("pfet_01v8_lvt", 1.5, 0.35, 1),   # xpa, xpb
     "phi2_n": ("nfet_01v8_lvt", 2.0, 0.15, 1),   # xnac, xnar, xnbc, xnbr
     "phi2_p": ("pfet_01v8_lvt", 2.0, 0.35, 1),   # xpac, xpar, xpbc, xpbr
