@@ -9,8 +9,7 @@ TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
 CYCLES = 4                      # D alternates, so the last two are settled
 STEP = 0.05e-9                  # make convergence halves it
-RELTOL = 1e-4                   # enough for I_FS
-RELTOL_OFFSET = 1e-5            # the offset, a difference of two charges, needs this
+RELTOL = 1e-5                   # the offset, a difference of two charges, moved by 1.2 nA at 1e-4
 
 
 def bit_sources(vdd, cycles):
@@ -27,7 +26,7 @@ def bit_sources(vdd, cycles):
     return f"vq q_s 0 pwl({q})\nrq q_s q 1k\nvqb qb_s 0 pwl({qb})\nrqb qb_s qb 1k"
 
 
-def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
+def charge_deck(where, code, vdd=None, temp=None, step=STEP):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
     The first, an operating point with RST high, makes OTA1 a follower with C_I shorted through its
@@ -61,7 +60,7 @@ xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
 xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
 xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 cdout dout 0 10f
-.options method=gear reltol={reltol:g}
+.options method=gear reltol={RELTOL:g}
 .control
 op
 let vg_offset = v(iin) - v(vcma)
@@ -79,11 +78,11 @@ meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g
 """
 
 
-def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP, reltol=RELTOL):
+def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
     and the virtual ground's distance from VCMA in mV."""
     name = f"charge_{code}{label}"
-    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step, reltol), ("q_one", "q_zero", "vg_offset_mv"))
+    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step), ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 
 

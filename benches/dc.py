@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from density import DensityError, ones_density, read_waveform
-from charge import RELTOL_OFFSET, charge_per_clock, full_scale, offset, tester_code
+from charge import charge_per_clock, full_scale, offset, tester_code
 from spice import PERIOD, BenchError, corner, includes, run, supplies, trim_sources
 
 INPUT = 300e-9
@@ -81,7 +81,7 @@ def supply_figures(where, start, stop):
 def main():
     where = corner()
     code, _, _ = tester_code(where)
-    q_one, q_zero, vg_offset = charge_per_clock(where, code, reltol=RELTOL_OFFSET)
+    q_one, q_zero, vg_offset = charge_per_clock(where, code)
     ifs = full_scale(q_one, q_zero)
     if ifs <= 0:
         raise BenchError(f"the DAC charge has the wrong sense: Q(D=1) = {q_one:.4g} C, Q(D=0) = {q_zero:.4g} C")

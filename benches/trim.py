@@ -2,7 +2,7 @@
 """Full-scale trim of one part: code chosen at 27 C and 1.8 V, then held at the corner's own conditions."""
 import sys
 
-from charge import NOMINAL_CODE, RELTOL_OFFSET, TARGET, charge_per_clock, full_scale, offset, tester_code
+from charge import NOMINAL_CODE, TARGET, charge_per_clock, full_scale, offset, tester_code
 from spice import BenchError, corner
 
 
@@ -11,7 +11,7 @@ def main():
     code, guess, tester = tester_code(where)
 
     # held code, and the untrimmed part, at the corner
-    q_one, q_zero, vg_offset = charge_per_clock(where, code, reltol=RELTOL_OFFSET)
+    q_one, q_zero, vg_offset = charge_per_clock(where, code)
     trimmed = full_scale(q_one, q_zero)
     untrimmed = trimmed if code == NOMINAL_CODE else full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed")[:2])
 
