@@ -101,7 +101,7 @@ With a pair of 240 um2 a side and a mirror of 96 um2 a side at gm/ID 10, the kit
 Charge per clock not converged
 ------------------------------
 
-The charge-per-clock deck integrated the virtual-ground current with the trapezoidal method at a 0.05 ns step, and at ff with code 15 it moved I_FS by up to 1.4% between supply and temperature points, against 0.3% with gear at 0.01 ns. On the old core at tt, code 15, gear at the default reltol still moved I_FS by 0.07% from 0.01 to 0.005 ns, while gear with reltol 1e-4 gave the same I_FS within 0.002% at 0.05, 0.02 and 0.01 ns (scratch runs of the deck that benches/charge.py wrote). The deck now runs gear with reltol 1e-4 at 0.05 ns. ``make convergence`` runs it at code 15 with steps of 0.1, 0.05 and 0.025 ns. Its run on the new core before the layout gave these figures.
+The charge-per-clock deck integrated the virtual-ground current with the trapezoidal method at a 0.05 ns step, and at ff with code 15 it moved I_FS by up to 1.4% between supply and temperature points, against 0.3% with gear at 0.01 ns. On the old core at tt, code 15, gear at the default reltol still moved I_FS by 0.07% from 0.01 to 0.005 ns, while gear with reltol 1e-4 gave the same I_FS within 0.002% at 0.05, 0.02 and 0.01 ns (scratch runs of the deck that benches/charge.py wrote). On the drawn core the offset, a difference of two charges, still moved by up to 1.2 nA between reltol 1e-4 and 1e-5, so the deck now runs gear with reltol 1e-5 at 0.05 ns. ``make convergence`` runs it at code 15 with steps of 0.1, 0.05 and 0.025 ns. Its run at commit b482272, on the extracted core, gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +112,17 @@ The charge-per-clock deck integrated the virtual-ground current with the trapezo
      - Doubling the step
      - Offset change on halving
    * - ss, 1.7 V, 0 C (ss_cold)
-     - 856.73 nA
-     - +0.029%
-     - -0.007%
-     - +0.17 nA
+     - 858.94 nA
+     - +0.001%
+     - -0.017%
+     - +0.003 nA
    * - ff, 1.7 V, 0 C, res and cap low
-     - 657.06 nA
-     - +0.032%
-     - -0.042%
-     - +0.03 nA
+     - 672.80 nA
+     - +0.012%
+     - -0.034%
+     - +0.009 nA
 
-The whole-modulator deck keeps gear at the default reltol and a 0.1 ns step, because its figure is a count of bits.
+The whole-modulator deck keeps gear at the default reltol and a 0.1 ns step, because its figure is a count of bits. At tt a 0.2 ns step gave a density of 0.6992 against 0.7031 at 0.1 ns, one bit of the 256, in scratch runs of the dc bench's deck.
 
 SCR-DAC offset with the R_R-side gates opened first
 ---------------------------------------------------
