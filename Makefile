@@ -48,7 +48,7 @@ test: pytest
 # outside CI: each block's bench and the whole modulator at the crossings of the specification's ranges
 crossings:
 	mkdir -p build
-	signoff sim $(STUDIES) $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings/blocks | tee build/crossings.log
+	signoff sim $(STUDIES) $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/blocks | tee build/crossings.log
 	signoff sim $(STUDIES) dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/dc | tee -a build/crossings.log
 
 # outside CI: step halving of the charge-per-clock deck at ff and ss, 1.7 V, 0 C

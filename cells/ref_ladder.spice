@@ -73,7 +73,7 @@ xul29 l29 l30 sky130_fd_pr__res_generic_po w=67.13 l=5.96
 xul30 l30 l31 sky130_fd_pr__res_generic_po w=67.13 l=5.96
 
 * LOWER SELECTION TREE
-* Low-threshold NMOS pass switches, on VL between 0.74 and 0.79 V. They carry the DAC's 750 nA, so
+* Low-threshold NMOS pass switches, on VL between 0.75 and 0.79 V. They carry the DAC's 750 nA, so
 * their width keeps the code-dependent part of that drop under a tenth of a step.
 xsl0_0 l0 trim0_b sl0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsl0_1 l1 trim0_t sl0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -139,7 +139,7 @@ xsl4_0 sl3_0 trim4_b VL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=1
 xsl4_1 sl3_1 trim4_t VL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * UPPER SELECTION TREE
-* Low-threshold PMOS with their wells on VREF, because VH sits between 1.02 and 1.07 V, where an NMOS
+* Low-threshold PMOS with their wells on VREF, because VH sits between 1.01 and 1.05 V, where an NMOS
 * with 1.7 V on its gate is nearly off at ss_cold. An 80 um switch holds the tree near 0.7 kOhm there.
 xsh0_0 h0 trim0_t sh0_0 VREF sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsh0_1 h1 trim0_b sh0_0 VREF sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58

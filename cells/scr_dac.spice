@@ -13,10 +13,10 @@ xrc nc VCMX VSS sky130_fd_pr__res_high_po w=0.35 l=2
 
 * PHI1, PLATE A TO VH AND PLATE B TO VL
 * Both plates get the same gate, so the charge it leaves on them differs only through VH - VL and
-* adds no supply-dependent full-scale error. The PMOS carries VH (1.02 to 1.07 V) and the NMOS VL.
-xpa pa P1B VH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 8 kohm at VH, ss_cold
+* adds no supply-dependent full-scale error. The PMOS carries VH (1.01 to 1.05 V) and the NMOS VL.
+xpa pa P1B VH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; with xna, 10 kohm at VH, ss_cold
 xna pa P1 VH VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; its charge sets the offset balance
-xnb pb P1 VL VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; 4 kohm at VL, ss_cold
+xnb pb P1 VL VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; with xpb, 6 kohm at VL, ss_cold
 xpb pb P1B VL VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PHI2 WITH D = 1, PLATE A TO VCMX AND PLATE B TO R_R

@@ -123,14 +123,14 @@ def netlist(vfs):
     out += [
         "",
         "* LOWER SELECTION TREE",
-        "* Low-threshold NMOS pass switches, on VL between 0.74 and 0.79 V. They carry the DAC's 750 nA, so",
+        "* Low-threshold NMOS pass switches, on VL between 0.75 and 0.79 V. They carry the DAC's 750 nA, so",
         "* their width keeps the code-dependent part of that drop under a tenth of a step.",
     ]
     out += tree("sl", "l", "VL", True, "trim{bit}_b", "trim{bit}_t")
     out += [
         "",
         "* UPPER SELECTION TREE",
-        "* Low-threshold PMOS with their wells on VREF, because VH sits between 1.02 and 1.07 V, where an NMOS",
+        "* Low-threshold PMOS with their wells on VREF, because VH sits between 1.01 and 1.05 V, where an NMOS",
         "* with 1.7 V on its gate is nearly off at ss_cold. An 80 um switch holds the tree near 0.7 kOhm there.",
     ]
     out += tree("sh", "h", "VH", False, "trim{bit}_t", "trim{bit}_b")

@@ -21,8 +21,8 @@ PHI2_WINDOW = 22e-9
 # GATES
 # name: (nmos w, pmos w, pass voltages). All are low-threshold devices, NMOS l=0.15 and PMOS l=0.35.
 GATES = {
-    "phi1 to VH": (0.6, 1.5, (1.02, 1.07)),
-    "phi1 to VL": (0.6, 1.5, (0.73, 0.78)),
+    "phi1 to VH": (0.9, 1.5, (1.01, 1.06)),
+    "phi1 to VL": (0.9, 1.5, (0.74, 0.79)),
     "phi2 to VCMX or R_R": (2.0, 2.0, (0.88, 0.92)),
 }
 

@@ -105,15 +105,46 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R3-7
      - With the symmetric plates and one C_R unit, the upper tap would pass the 1.2 V reference at code 31, and the taps' switches would barely conduct at ss, 0 C, 1.7 V.
      - high
-     - C_R is two units and the centre V_FS is about 0.29 V, so VH stays between 1.02 and 1.07 V and VL between 0.73 and 0.78 V. The upper tree uses low-threshold PMOS with their wells on VREF, the lower tree low-threshold NMOS, and the phi1 gates are low-threshold transmission gates. The vfs bench loads VH and VL with the DAC's 750 nA.
+     - C_R is two units and the centre V_FS is 0.263 V, so VH stays between 1.01 and 1.05 V and VL between 0.75 and 0.79 V. The upper tree uses low-threshold PMOS with their wells on VREF, the lower tree low-threshold NMOS, and the phi1 gates are low-threshold transmission gates. The vfs bench loads VH and VL with the DAC's 750 nA.
      - ifs_trimmed at ss_cold, trim_step and the spans, the vfs bench
    * - R3-8
      - With symmetric plates the parasitic term is proportional, so the centre V_FS could not be half of the old one.
      - high
-     - The centre was set from charge-per-clock runs of the new core at the four corners, so that the untrimmed spread sits inside the +-15.1% span with about 2% to spare at each end.
+     - The centre was set from charge-per-clock runs of the extracted core at the four corners, so that the untrimmed spread sits inside the span. In the CI run of commit 2a2a613 the tester picked codes 1 to 2 at ss and 26 to 28 at ff_hot, which leaves at least one code at each end.
      - ifs_trimmed, ifs_untrimmed and the code that the trim bench prints
    * - R3-9
      - The DAC offset also equals (C_R + Cp)(VG - VCMX)f_s, about 3 nA per mV of OTA1 offset with two units, and OTA1's offset was about 2 mV sigma.
      - medium
      - OTA1's pair and mirror were enlarged (one instance per finger, so each finger draws its own mismatch), which brings the estimate to 0.36 mV sigma. Loop1 was rechecked at every corner.
      - ota1_offset and dac_offset with 10 samples, loop1_ugf and loop1_pm
+
+VCMB under the return-to-zero DACs (R3-4)
+-----------------------------------------
+
+The dc bench prints VCMB's peak-to-peak ripple and its mean less VCMX's over the 256-cycle window. In the CI run of commit 2a2a613 (extracted core, other blocks schematic) the figures at +-375 nA were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and input
+     - VCMB peak to peak
+     - VCMB mean less VCMX
+     - VCMX shift from 0.9 V
+   * - ss_cold, +375 nA
+     - 3.49 mV
+     - +0.51 mV
+     - +1.14 mV
+   * - ss_cold, -375 nA
+     - 3.51 mV
+     - -0.57 mV
+     - +0.11 mV
+   * - ss_hot, +375 nA
+     - 3.65 mV
+     - +0.58 mV
+     - +1.35 mV
+   * - ss_hot, -375 nA
+     - 3.65 mV
+     - -0.59 mV
+     - +0.24 mV
+
+The shift of VCMB follows the input, because the bit density sets how long each DAC dumps into it. Through R2 it acts as an error current of at most 0.59 mV / 400 kOhm = 1.5 nA at integrator 2's input. Referred to the input it is multiplied by 2 pi f C_I R2, which is zero at DC and 0.63 at 100 kHz, so it stays under 1 nA in band, and the density rows at +-375 nA hold within 0.0044. VCMX moves with the input current through the ladder's source resistance, but VCMA follows it and OTA1 holds the virtual ground on VCMA, so the SCR-DAC sees no difference at low frequency. No separate dump node was added.
