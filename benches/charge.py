@@ -10,6 +10,8 @@ TRIM_VDD = 1.8
 CYCLES = 4                      # D alternates, so the last two are settled
 STEP = 0.05e-9                  # make convergence halves it
 RELTOL = 1e-5                   # the offset, a difference of two charges, moved by 1.2 nA at 1e-4
+TESTER_RELTOL = 1e-4            # the tester's search needs I_FS alone, to a small share of a 1% step
+TESTER_STEP = 0.1e-9
 
 
 def bit_sources(vdd, cycles):
@@ -26,7 +28,7 @@ def bit_sources(vdd, cycles):
     return f"vq q_s 0 pwl({q})\nrq q_s q 1k\nvqb qb_s 0 pwl({qb})\nrqb qb_s qb 1k"
 
 
-def charge_deck(where, code, vdd=None, temp=None, step=STEP):
+def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
     The first, an operating point with RST high, makes OTA1 a follower with C_I shorted through its
@@ -45,29 +47,29 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP):
     return f"""* core charge per clock
 {includes(where, top=False)}
 {override}
-.param held = 0
 {supplies(vdd)}
 {trim_sources(code, vdd)}
-vrst rst 0 {{{vdd:g}*(1 - held)}}
+vrst rst 0 {vdd:g}
 {bit_sources(vdd, CYCLES)}
 evg vg_s 0 vcma 0 1
 viin iin_s vg_s 0
-rhold_iin iin_s iin {{1e12 - held*(1e12 - 1)}}
+rhold_iin iin_s iin 1e12
 vv1 v1_s vg_s 0
-rhold_v1 v1_s v1 {{1e12 - held*(1e12 - 1)}}
+rhold_v1 v1_s v1 1e12
 xbias vdd 0 ibias ib1 ib2 ib3 id2 id3 bias
 xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
 xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
 xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 cdout dout 0 10f
-.options method=gear reltol={RELTOL:g}
+.options method=gear reltol={reltol:g}
 .control
 op
 let vg_offset = v(iin) - v(vcma)
 let vg_offset_mv = vg_offset*1e3
 print vg_offset_mv
-alterparam held = 1
-reset
+alter vrst dc = 0
+alter rhold_iin = 1
+alter rhold_v1 = 1
 alter viin dc = $&vg_offset
 alter vv1 dc = $&vg_offset
 tran {step:g} {stop:g}
@@ -78,11 +80,12 @@ meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g
 """
 
 
-def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP):
+def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP, reltol=RELTOL):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
     and the virtual ground's distance from VCMA in mV."""
     name = f"charge_{code}{label}"
-    _, values, _ = run(where, name, charge_deck(where, code, vdd, temp, step), ("q_one", "q_zero", "vg_offset_mv"))
+    deck = charge_deck(where, code, vdd, temp, step, reltol)
+    _, values, _ = run(where, name, deck, ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 
 
@@ -121,7 +124,7 @@ def clip(code):
 def tester_code(where):
     """The tester's code for this part, at 27 C and 1.8 V: code 31, a guess from the linear ladder,
     then the line through both. Returns the code and the measured (code, I_FS) points."""
-    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester")
+    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester", step=TESTER_STEP, reltol=TESTER_RELTOL)
     measured = {31: full_scale(*charge_per_clock(where, 31, **at_tester)[:2])}
     guess = code_for(measured[31], TARGET)
     if guess not in measured:

@@ -188,3 +188,15 @@ Charge per clock drifting with runs of equal bits
 -------------------------------------------------
 
 The charge deck forced D = 1 for three clocks and then D = 0 for three, and held the virtual ground at a fixed voltage. On the extracted core the charge still moved by 0.13% from the second to the third clock of a run (tt, code 14). A run of equal bits sends the DAC's charge through VCMX in one direction and steps it by about 1 mV, and with the virtual ground fixed that step is a 3 nA error. In the modulator OTA1 holds the virtual ground on VCMA, which follows VCMX. The deck now alternates D from the first clock and holds the virtual ground at VCMA plus OTA1's measured offset, as OTA1 would. The charge then settles within 0.01% from the third clock, so the deck measures the third and fourth clocks, and it runs 30% shorter.
+
+CI over 30 minutes
+------------------
+
+CI of commit bdfc97d took 1888 s, over the 30 minutes that CI may take. The whole-modulator overload
+run (about 13 minutes) waits in signoff's queue behind the 40 trim runs, each of which ran up to five
+charge decks of about 24 s. The tester's code search needs I_FS alone, to a small share of a 1% step,
+so its decks now run gear at reltol 1e-4 and a 0.1 ns step; in a scratch run at tt (sample 1, code 13)
+that deck gave I_FS 0.023% above the reltol 1e-5, 0.05 ns deck. Every figure judged by a row still
+comes from the reltol 1e-5, 0.05 ns deck. The deck also sets its held state with alter in place of
+alterparam and reset, which gave the same charges to six digits in the same scratch run and saves one
+parse of the netlist.

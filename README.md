@@ -115,7 +115,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | `make convergence` | outside CI: the charge-per-clock deck at three steps, at ss and ff, 1.7 V, 0 C |
 | `make crossings` | outside CI: every block bench and the whole modulator at the crossings of the specification's ranges (studies/crossings.toml) |
 
-CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
+CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
 
 The CI run of commit 2a2a613 took 28.5 minutes of wall time on 8 cores and 177 CPU minutes in all, of which signoff's spec check of zanscr took 27.5 minutes. The whole-modulator deck ran at 1.4 to 1.5 us of simulated time per CPU minute (the dc bench's sim_us_per_cpu_minute), so each dc point takes about 10 CPU minutes with its charge runs. On a 2-core machine we estimate about 95 minutes for CI.
 
