@@ -58,7 +58,7 @@ def fake_part(monkeypatch, current, offset_charge=0.0):
     """Stand in for the charge deck: a part whose I_FS at each code is current(code)."""
     calls = []
 
-    def charge_per_clock(where, code, vdd=None, temp=None, label="", step=None):
+    def charge_per_clock(where, code, vdd=None, temp=None, label="", step=None, reltol=None):
         calls.append((code, vdd, temp))
         per_clock = current(code) * charge.PERIOD
         return per_clock + offset_charge, -per_clock + offset_charge, 0.0
