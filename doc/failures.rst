@@ -200,3 +200,5 @@ that deck gave I_FS 0.023% above the reltol 1e-5, 0.05 ns deck. Every figure jud
 comes from the reltol 1e-5, 0.05 ns deck. The deck also sets its held state with alter in place of
 alterparam and reset, which gave the same charges to six digits in the same scratch run and saves one
 parse of the netlist.
+
+The CI run of commit 644c8b9 still took 1811 s: the overload run started about 15 minutes in. The lighter tester deck did not shorten the queue enough, and the item stands open as ci_time.

@@ -117,7 +117,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
 
-The CI run of commit 2a2a613 took 28.5 minutes of wall time on 8 cores and 177 CPU minutes in all, of which signoff's spec check of zanscr took 27.5 minutes. The whole-modulator deck ran at 1.4 to 1.5 us of simulated time per CPU minute (the dc bench's sim_us_per_cpu_minute), so each dc point takes about 10 CPU minutes with its charge runs. On a 2-core machine we estimate about 95 minutes for CI.
+The CI run of commit 644c8b9, from a clean clone with an empty HOME, took 1811 s (30.2 minutes) on 8 cores, over the 30 minutes that CI may take; the figures in this README are from the run of commit 2a2a613 (28.5 minutes). The overload run, about 13 minutes of whole-modulator simulation, waits in the queue behind the 40 trim runs and ends last. This stands open in signoff/pending as ci_time.
 
 ## Repository
 
