@@ -42,8 +42,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# the tests run beside the sign-off, whose last runs leave cores free; their log follows its report
+test:
+	@mkdir -p build; $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tested=$$?; echo "== make pytest"; cat build/pytest.log; \
+	[ $$tested -eq 0 ] || { status=1; echo "make pytest failed (exit $$tested)"; }; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # outside CI: each block's bench and the whole modulator at the crossings of the specification's ranges
 crossings:
@@ -51,7 +56,7 @@ crossings:
 	signoff sim $(STUDIES) $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/blocks | tee build/crossings.log
 	signoff sim $(STUDIES) dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/dc | tee -a build/crossings.log
 
-# outside CI: step halving of the charge-per-clock deck at ff and ss, 1.7 V, 0 C
+# outside CI: step halving, one clock more and the tester's deck, for the charge-per-clock deck at ff and ss, 1.7 V, 0 C
 convergence:
 	mkdir -p build
 	signoff sim $(STUDIES) converge --corner ss_cold,ff_cold_low -j 2 --out build/convergence | tee build/convergence.log

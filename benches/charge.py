@@ -7,7 +7,8 @@ TRIM_CENTRE = 15.5
 TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
-CYCLES = 4                      # D alternates, so the last two are settled
+CYCLES = 3                      # D alternates; the first clock after the operating point is 0.26% off, the next two settle
+                                # to 0.02% (make convergence runs one clock more)
 STEP = 0.05e-9                  # make convergence halves it
 RELTOL = 1e-5                   # the offset, a difference of two charges, moved by 1.2 nA at 1e-4
 TESTER_RELTOL = 1e-4            # the tester's search needs I_FS alone, to a small share of a 1% step
@@ -28,13 +29,13 @@ def bit_sources(vdd, cycles):
     return f"vq q_s 0 pwl({q})\nrq q_s q 1k\nvqb qb_s 0 pwl({qb})\nrqb qb_s qb 1k"
 
 
-def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
+def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL, cycles=CYCLES):
     """Two runs of one circuit, so that both see the same mismatch sample.
 
     The first, an operating point with RST high, makes OTA1 a follower with C_I shorted through its
     30 kOhm and reads how far from VCMA OTA1 puts the virtual ground. The second holds IIN and V1 that far
-    from VCMA, as OTA1 would, and integrates the virtual-ground current over one clock with D = 1
-    and the next with D = 0. Both plates of C_I follow the same voltage, so the current is the
+    from VCMA, as OTA1 would, and integrates the virtual-ground current over the last two clocks, one
+    with D = 1 and one with D = 0. Both plates of C_I follow the same voltage, so the current is the
     DAC's alone. D alternates from the first clock, as near zero input, because a run of equal bits
     steps VCMX by about 1 mV and VCMA follows it 40 ns late.
 
@@ -42,7 +43,12 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
     """
     vdd = where.vdd if vdd is None else vdd
     first = PERIOD / 4          # first rising CLK edge
-    stop = first + CYCLES * PERIOD
+    stop = first + cycles * PERIOD
+    # D = 1 in even clocks, so the last two clocks are one of each
+    windows = "\n".join(
+        f"meas tran {'q_one' if clock % 2 == 0 else 'q_zero'} integ i(viin) "
+        f"from={first + clock * PERIOD:g} to={first + (clock + 1) * PERIOD:g}"
+        for clock in (cycles - 2, cycles - 1))
     override = "" if temp is None else f".temp {temp:g}"
     return f"""* core charge per clock
 {includes(where, top=False)}
@@ -50,7 +56,7 @@ def charge_deck(where, code, vdd=None, temp=None, step=STEP, reltol=RELTOL):
 {supplies(vdd)}
 {trim_sources(code, vdd)}
 vrst rst 0 {vdd:g}
-{bit_sources(vdd, CYCLES)}
+{bit_sources(vdd, cycles)}
 evg vg_s 0 vcma 0 1
 viin iin_s vg_s 0
 rhold_iin iin_s iin 1e12
@@ -73,18 +79,17 @@ alter rhold_v1 = 1
 alter viin dc = $&vg_offset
 alter vv1 dc = $&vg_offset
 tran {step:g} {stop:g}
-meas tran q_one integ i(viin) from={first + (CYCLES - 2) * PERIOD:g} to={first + (CYCLES - 1) * PERIOD:g}
-meas tran q_zero integ i(viin) from={first + (CYCLES - 1) * PERIOD:g} to={stop:g}
+{windows}
 .endc
 .end
 """
 
 
-def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP, reltol=RELTOL):
+def charge_per_clock(where, code, vdd=None, temp=None, label="", step=STEP, reltol=RELTOL, cycles=CYCLES):
     """Q(D), the charge that the DAC takes from the virtual ground in one clock, for D = 1 and D = 0,
     and the virtual ground's distance from VCMA in mV."""
     name = f"charge_{code}{label}"
-    deck = charge_deck(where, code, vdd, temp, step, reltol)
+    deck = charge_deck(where, code, vdd, temp, step, reltol, cycles)
     _, values, _ = run(where, name, deck, ("q_one", "q_zero", "vg_offset_mv"))
     return -values["q_one"], -values["q_zero"], values["vg_offset_mv"]
 

@@ -1,9 +1,15 @@
 #!/usr/bin/env python3
-"""Step-halving check of the charge-per-clock deck at one corner."""
+"""Convergence of the charge-per-clock deck at one corner: step halving, one clock more, and the
+tester's lighter deck against the judged one."""
 import sys
 
-from charge import NOMINAL_CODE, STEP, charge_per_clock, full_scale, offset
+from charge import CYCLES, NOMINAL_CODE, STEP, TESTER_RELTOL, TESTER_STEP, charge_per_clock, full_scale, offset
 from spice import BenchError, corner
+
+
+def figures(where, label, **deck):
+    q_one, q_zero, _ = charge_per_clock(where, NOMINAL_CODE, label=label, **deck)
+    return full_scale(q_one, q_zero), offset(q_one, q_zero)
 
 
 def main():
@@ -11,15 +17,22 @@ def main():
     results = {}
     for factor in (2, 1, 0.5):
         step = STEP * factor
-        q_one, q_zero, _ = charge_per_clock(where, NOMINAL_CODE, label=f"_step{step * 1e12:.0f}ps", step=step)
-        results[factor] = (full_scale(q_one, q_zero), offset(q_one, q_zero))
+        results[factor] = figures(where, f"_step{step * 1e12:.0f}ps", step=step)
         print(f"ifs_na_step{step * 1e12:.0f}ps = {results[factor][0] * 1e9:.3f}")
         print(f"offset_na_step{step * 1e12:.0f}ps = {results[factor][1] * 1e9:.3f}")
+    judged = results[1]
+    longer = figures(where, f"_cycles{CYCLES + 1}", cycles=CYCLES + 1)
+    tester = figures(where, "_tester", step=TESTER_STEP, reltol=TESTER_RELTOL)
 
     # the deck's own step against half of it, and the coarser step against the deck's
-    print(f"ifs_halving_pct = {(results[0.5][0] / results[1][0] - 1) * 100:.4f}")
-    print(f"ifs_doubling_pct = {(results[2][0] / results[1][0] - 1) * 100:.4f}")
-    print(f"offset_halving_na = {(results[0.5][1] - results[1][1]) * 1e9:.3f}")
+    print(f"ifs_halving_pct = {(results[0.5][0] / judged[0] - 1) * 100:.4f}")
+    print(f"ifs_doubling_pct = {(results[2][0] / judged[0] - 1) * 100:.4f}")
+    print(f"offset_halving_na = {(results[0.5][1] - judged[1]) * 1e9:.3f}")
+    # one clock more before the two that are measured
+    print(f"ifs_one_more_clock_pct = {(longer[0] / judged[0] - 1) * 100:.4f}")
+    print(f"offset_one_more_clock_na = {(longer[1] - judged[1]) * 1e9:.3f}")
+    # the tester's deck, which picks the code and gives the untrimmed I_FS
+    print(f"ifs_tester_deck_pct = {(tester[0] / judged[0] - 1) * 100:.4f}")
 
 
 if __name__ == "__main__":

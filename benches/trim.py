@@ -2,7 +2,7 @@
 """Full-scale trim of one part: code chosen at 27 C and 1.8 V, then held at the corner's own conditions."""
 import sys
 
-from charge import NOMINAL_CODE, TARGET, charge_per_clock, full_scale, offset, tester_code
+from charge import NOMINAL_CODE, TARGET, TESTER_RELTOL, TESTER_STEP, charge_per_clock, full_scale, offset, tester_code
 from spice import BenchError, corner
 
 
@@ -10,10 +10,15 @@ def main():
     where = corner()
     code, guess, tester = tester_code(where)
 
-    # held code, and the untrimmed part, at the corner
+    # held code at the corner, on the judged deck, which the offset needs
     q_one, q_zero, vg_offset = charge_per_clock(where, code)
     trimmed = full_scale(q_one, q_zero)
-    untrimmed = trimmed if code == NOMINAL_CODE else full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed")[:2])
+    # the untrimmed part at the corner: I_FS alone, the spread that the trim must span, on the tester's deck
+    if code == NOMINAL_CODE:
+        untrimmed = trimmed
+    else:
+        untrimmed = full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed",
+                                                 step=TESTER_STEP, reltol=TESTER_RELTOL)[:2])
 
     print(f"code_guess = {guess}")
     print(f"code = {code}")
