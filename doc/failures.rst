@@ -122,6 +122,33 @@ The charge-per-clock deck integrated the virtual-ground current with the trapezo
      - -0.034%
      - +0.009 nA
 
+Since commit 6992b32 the deck measures the last two of three clocks in place of four, and ``make convergence`` also runs it with one clock more and runs the tester's lighter deck (gear, reltol 1e-4, 0.1 ns), which picks the code and gives the untrimmed I_FS. Its run at commit 6992b32, on the extracted core, gave these figures against the three-clock deck at 0.05 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_FS at 0.05 ns
+     - Halving the step
+     - Doubling the step
+     - Offset change on halving
+     - One clock more: I_FS, offset
+     - Tester's deck: I_FS
+   * - ss, 1.7 V, 0 C (ss_cold)
+     - 858.83 nA
+     - +0.002%
+     - -0.015%
+     - -0.007 nA
+     - +0.013%, -0.107 nA
+     - +0.014%
+   * - ff, 1.7 V, 0 C, res and cap low
+     - 672.83 nA
+     - +0.014%
+     - -0.032%
+     - +0.001 nA
+     - -0.004%, +0.029 nA
+     - +0.047%
+
 The whole-modulator deck keeps gear at the default reltol and a 0.1 ns step, because its figure is a count of bits. At tt a 0.2 ns step gave a density of 0.6992 against 0.7031 at 0.1 ns, one bit of the 256, in scratch runs of the dc bench's deck.
 
 SCR-DAC offset with the R_R-side gates opened first
@@ -202,3 +229,15 @@ alterparam and reset, which gave the same charges to six digits in the same scra
 parse of the netlist.
 
 The CI run of commit 644c8b9 still took 1811 s: the overload run started about 15 minutes in. The lighter tester deck did not shorten the queue enough, and the item stands open as ci_time.
+
+The queue ahead of the overload run is the four dc runs (about 11 minutes each) and the 40 trim
+runs; with eight cores the overload run starts once that work is spread over them. Three cuts came in
+commit 6992b32. The charge deck measures the last two of three clocks, not of four: in a scratch run
+at tt (sample 1, code 13) the first clock after the operating point was 0.26% off the third, and the
+second was within 0.013% of the fourth; ``make convergence`` now covers this (table above). The
+untrimmed I_FS, a printed figure with no limit, comes from the tester's deck at the corner, whose
+I_FS was within 0.05% of the judged deck in the same convergence run; the trimmed I_FS and the offset
+still come from the judged deck. The overload bench, at the tester's own supply and temperature,
+takes I_FS from the tester's last reading in place of a second deck. Ten trim runs at tt took 9.5 CPU
+minutes in place of 19 (``signoff sim`` before and after, 8 cores). ``make test`` also runs the tests
+beside the sign-off in place of before it.

@@ -112,7 +112,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | `make tables`, `make loop` | the gm/ID tables in build/gmid and the loop design values |
 | `make layout` | the device cells from Magic's generators, then build/gds/zanscr_core.gds |
 | `make layout-png` | the picture of the core layout in doc/, with KLayout |
-| `make convergence` | outside CI: the charge-per-clock deck at three steps, at ss and ff, 1.7 V, 0 C |
+| `make convergence` | outside CI: the charge-per-clock deck at three steps, with one clock more, and the tester's lighter deck, at ss and ff, 1.7 V, 0 C |
 | `make crossings` | outside CI: every block bench and the whole modulator at the crossings of the specification's ranges (studies/crossings.toml) |
 
 CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
