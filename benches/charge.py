@@ -67,7 +67,8 @@ xladder vdd 0 vref trim0 trim1 trim2 trim3 trim4 vh vl vcmx vcma vcmb ref_ladder
 xclock vdd 0 clk rst q qb pc p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb rsti rstib dout clockgen
 xcore vdd 0 vh vl vcmx vcma iin v1 rsti rstib p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 cdout dout 0 10f
-.options method=gear reltol={reltol:g}
+* KLU solves the same equations as ngspice's default Sparse 1.3, in less time
+.options method=gear klu reltol={reltol:g}
 .control
 op
 let vg_offset = v(iin) - v(vcma)

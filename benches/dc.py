@@ -40,7 +40,8 @@ rel iin cell 10meg
 vcell cell 0 0.9
 xdut vdd 0 iin vref ibias clk rst trim0 trim1 trim2 trim3 trim4 dout zanscr
 cdout dout 0 10f
-.options method=gear
+* KLU solves the same equations as ngspice's default Sparse 1.3, in less time
+.options method=gear klu
 .tran 0.1n {stop:g}
 .control
 set wr_singlescale
