@@ -241,3 +241,38 @@ still come from the judged deck. The overload bench, at the tester's own supply 
 takes I_FS from the tester's last reading in place of a second deck. Ten trim runs at tt took 9.5 CPU
 minutes in place of 19 (``signoff sim`` before and after, 8 cores). ``make test`` also runs the tests
 beside the sign-off in place of before it.
+
+The CI run of commit 879eac3 (the benches of 6992b32) took 4721 s, on a machine slower than that of
+the earlier runs: lscpu named an AMD EPYC of family 23, 8 cores at 2.0 GHz, and each
+whole-modulator run took 36 to 48 minutes there, against about 11 minutes in the runs of earlier
+commits. From the run folders of that CI run, its runs took 524 minutes in all: the eight dc runs
+321, the 40 trim runs 148, the overload run 40, and every other bench 16. The nine whole-modulator
+runs, whose length the specification's 32-cycle settle and 256-cycle window set, hold 361 of these
+minutes. On that machine no order of the runs on 8 cores gives under 65 minutes, and since an
+ngspice run takes one core, nine whole-modulator runs on eight cores put two of them end to end,
+over 72 minutes.
+
+The third cut, in commit f4c9a49, solves the charge and whole-modulator decks with KLU in place of
+ngspice's default Sparse 1.3 (the noise deck keeps Sparse, which KLU breaks in .noise). In scratch
+runs on that machine, four at a time, the charge deck of trim sample 1 at tt (code 13) took 25 s in
+place of 30 with the same charges to six digits and the same 5283 time points, and the first 3 us of
+the dc deck at tt took 145 s in place of 163 with the same number of time points and a mean supply
+current within 0.0013%. Its bits differed from the first cycle on: DOUT was the same at the
+operating point, and the two runs parted 3.05 ns in, during reset and before the first clock edge
+(most likely a latch left balanced by the operating point; this was not traced further). From
+there the two bit sequences part as those of any two start states do. ``signoff sim`` of trim at tt
+with KLU printed the same figures as the CI run of 879eac3 in nine of ten samples; in sample 3 the
+tester's deck gave I_FS 746.56 nA against 746.60 nA, and the judged figures were the same.
+
+The CI run of commit f4c9a49, on the same slow machine, took 2941 s in place of 4721. Its runs took
+323 minutes in all in place of 524: the eight dc runs 201 (22 to 28 minutes each), the 40 trim runs
+84 and the overload run 27. The trim rows printed the same worst figures and ranges but for
+dac_offset, whose worst sample (ss_hot, sample 7) gave -3.475 nA in place of -3.452 nA. Five of
+the eight dc runs gave the same count; three moved by one bit of the 256 (ss_cold at
++300 nA, density 0.69922 in place of 0.70312; ss_cold at -375 nA, 0.24609 in place of 0.25000;
+ss_hot at -375 nA, 0.25000 in place of 0.25391), and overload recovery took 67 cycles in place of
+68. The worst figure of each density row is unchanged. CI is still over 30 minutes on that machine:
+the second group of whole-modulator runs starts once the trim runs have freed four cores, 22 minutes
+in, and ends 27 minutes later. The step cap of the whole-modulator deck (0.1 ns, which sets the size of
+most of its steps) is the remaining lever, and needs its own convergence run of the
+count before it moves.

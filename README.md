@@ -29,17 +29,17 @@ C_R is two 62.5 fF units connected one each way round, so that its plates A and 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 2a2a613 on 2026-12-22 (`signoff run` on both configurations, 8 cores). zanscr_core is simulated from its extracted layout in every row, with C-only parasitics, and the other blocks from their schematics with estimated wire loads. signoff labels a row "met on the schematic" whenever any block of its bench is a schematic, so the Source column below says which blocks are extracted. The model rows are not measured because the model is not built yet. The worst value over the row's corners and samples is given, with where it occurred.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit f4c9a49 on 2026-12-22 (`signoff run` on both configurations, 8 cores). zanscr_core is simulated from its extracted layout in every row, with C-only parasitics, and the other blocks from their schematics with estimated wire loads. signoff labels a row "met on the schematic" whenever any block of its bench is a schematic, so the Source column below says which blocks are extracted. The model rows are not measured because the model is not built yet. The worst value over the row's corners and samples is given, with where it occurred.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | dc_density_tt, ones density error at +300 nA | within +-0.02 | +0.0025 | tt, code 13 | extracted core, other blocks schematic |
 | dc_density, the same at every corner | within +-0.02 | +0.0035 | ss_hot, code 2 | extracted core, other blocks schematic |
-| dc_range, the same at +375 nA and -375 nA | within +-0.02 | +0.0044 | ss_hot, +375 nA | extracted core, other blocks schematic |
+| dc_range, the same at +375 nA and -375 nA | within +-0.02 | +0.0043 | ss_hot, +375 nA | extracted core, other blocks schematic |
 | power | at most 4 mW | 1.00 mW | tt | extracted core, other blocks schematic |
-| ifs_trimmed, 10 mismatch samples | within +-1.5% | -0.63% | ss_cold, sample 6 | extracted core, ladder, clock and bias schematic |
+| ifs_trimmed, 10 mismatch samples | within +-1.5% | -0.64% | ss_cold, sample 6 | extracted core, ladder, clock and bias schematic |
 | ifs_untrimmed, printed | none | -11.1% to +15.4% | all corners | extracted core, ladder, clock and bias schematic |
-| dac_offset, 10 samples at the tester's code | within +-8 nA | -3.55 nA | ss_hot, sample 7 | extracted core, ladder, clock and bias schematic |
+| dac_offset, 10 samples at the tester's code | within +-8 nA | -3.48 nA | ss_hot, sample 7 | extracted core, ladder, clock and bias schematic |
 | trim_step | at most 1.0% | 0.989% | ss_hot, sample 2 | schematic |
 | trim_span_down | at most -15% | -15.08% | tt, sample 6 | schematic |
 | trim_span_up | at least 15% | 15.09% | tt, sample 6 | schematic |
@@ -58,7 +58,7 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit 2a
 | sndr, model_agreement, dynamic_range | see the lock | not measured | | model not built |
 | counter_bench, counter_reset, flow_setup, flow_hold, flow_routing | see the lock | not measured | | counter not built |
 
-The loop1 bench also prints the reset-mode margin, which was at least 61.3 deg at every corner in the same run. In the dc bench's charge-per-clock runs the DAC offset at the trimmed code was between -1.7 nA (ss_hot) and +2.0 nA (ff_hot), and the tester picked code 13 at tt, 2 at both ss corners and 27 at ff_hot. The tightest binding margins are trim_step (0.011% under its limit) and the trim spans (0.08%), which trade against each other through the nominal step of 0.978%.
+The loop1 bench also prints the reset-mode margin, which was at least 61.3 deg at every corner in the same run. In the dc bench's charge-per-clock runs the DAC offset at the trimmed code was between -1.65 nA (ss_hot) and +2.05 nA (ff_hot), and the tester picked code 13 at tt, 2 at both ss corners and 27 at ff_hot. The tightest binding margins are trim_step (0.011% under its limit) and the trim spans (0.08%), which trade against each other through the nominal step of 0.978%.
 
 The open items, which CI prints, are in signoff/pending. The design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
 
@@ -117,7 +117,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which installs the Python packages in requirements.txt and calls `make test`. The design machines carry ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so CI checks for them and stops if one is missing.
 
-The CI run of commit 644c8b9, from a clean clone with an empty HOME, took 1811 s (30.2 minutes) on 8 cores, over the 30 minutes that CI may take; the figures in this README are from the run of commit 2a2a613 (28.5 minutes). The overload run, about 13 minutes of whole-modulator simulation, waits in the queue behind the 40 trim runs and ends last. This stands open in signoff/pending as ci_time.
+The CI run of commit f4c9a49, from a clean clone with an empty HOME, took 2941 s (49 minutes) on 8 cores, over the 30 minutes that CI aims at. It ran on a machine much slower than that of the earlier runs (an AMD EPYC of family 23 at 2.0 GHz, as lscpu named it), on which each whole-modulator run took 22 to 28 minutes; the CI run of commit 2a2a613, on a faster machine, took 28.5 minutes. The nine whole-modulator runs (dc at four corners, dc_range at four points and overload) hold most of the time, and with eight cores two of them run end to end. This stands open in signoff/pending as ci_time, with the cuts made so far in doc/failures.rst.
 
 ## Repository
 
