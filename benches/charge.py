@@ -13,6 +13,7 @@ STEP = 0.05e-9                  # make convergence halves it
 RELTOL = 1e-5                   # the offset, a difference of two charges, moved by 1.2 nA at 1e-4
 TESTER_RELTOL = 1e-4            # the tester's search needs I_FS alone, to a small share of a 1% step
 TESTER_STEP = 0.1e-9
+TESTER_DECK = dict(step=TESTER_STEP, reltol=TESTER_RELTOL)   # the tester's deck, wherever it runs
 
 
 def bit_sources(vdd, cycles):
@@ -130,7 +131,7 @@ def clip(code):
 def tester_code(where):
     """The tester's code for this part, at 27 C and 1.8 V: code 31, a guess from the linear ladder,
     then the line through both. Returns the code and the measured (code, I_FS) points."""
-    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester", step=TESTER_STEP, reltol=TESTER_RELTOL)
+    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester", **TESTER_DECK)
     measured = {31: full_scale(*charge_per_clock(where, 31, **at_tester)[:2])}
     guess = code_for(measured[31], TARGET)
     if guess not in measured:

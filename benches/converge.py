@@ -3,7 +3,7 @@
 tester's lighter deck against the judged one."""
 import sys
 
-from charge import CYCLES, NOMINAL_CODE, STEP, TESTER_RELTOL, TESTER_STEP, charge_per_clock, full_scale, offset
+from charge import CYCLES, NOMINAL_CODE, STEP, TESTER_DECK, charge_per_clock, full_scale, offset
 from spice import BenchError, corner
 
 
@@ -22,7 +22,7 @@ def main():
         print(f"offset_na_step{step * 1e12:.0f}ps = {results[factor][1] * 1e9:.3f}")
     judged = results[1]
     longer = figures(where, f"_cycles{CYCLES + 1}", cycles=CYCLES + 1)
-    tester = figures(where, "_tester", step=TESTER_STEP, reltol=TESTER_RELTOL)
+    tester = figures(where, "_tester", **TESTER_DECK)
 
     # the deck's own step against half of it, and the coarser step against the deck's
     print(f"ifs_halving_pct = {(results[0.5][0] / judged[0] - 1) * 100:.4f}")

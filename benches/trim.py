@@ -2,7 +2,7 @@
 """Full-scale trim of one part: code chosen at 27 C and 1.8 V, then held at the corner's own conditions."""
 import sys
 
-from charge import NOMINAL_CODE, TARGET, TESTER_RELTOL, TESTER_STEP, charge_per_clock, full_scale, offset, tester_code
+from charge import NOMINAL_CODE, TARGET, TESTER_DECK, charge_per_clock, full_scale, offset, tester_code
 from spice import BenchError, corner
 
 
@@ -17,8 +17,7 @@ def main():
     if code == NOMINAL_CODE:
         untrimmed = trimmed
     else:
-        untrimmed = full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed",
-                                                 step=TESTER_STEP, reltol=TESTER_RELTOL)[:2])
+        untrimmed = full_scale(*charge_per_clock(where, NOMINAL_CODE, label="_untrimmed", **TESTER_DECK)[:2])
 
     print(f"code_guess = {guess}")
     print(f"code = {code}")
