@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R3-1
      - The charge-per-clock deck integrated the virtual-ground current with the trapezoidal method at a 0.05 ns step. At ff, code 15, I_FS moved by up to 1.4% between supply and temperature points where a converged deck moves it by 0.3%, more than ifs_trimmed's margin.
      - high
-     - Every charge and transient deck runs gear. The charge deck adds reltol 1e-4 at a 0.05 ns step, and halving that step moves I_FS by 0.03% at ss and at ff, 1.7 V, 0 C (doc/failures.rst).
+     - Every charge and transient deck runs gear. The charge deck adds reltol 1e-5 at a 0.05 ns step; in the run of ``make convergence`` at commit 6992b32, on the extracted core, halving that step moved I_FS by +0.002% at ss and +0.014% at ff, 1.7 V, 0 C (doc/failures.rst). The whole-modulator and block transient decks have no halving run yet (signoff/pending, step_convergence).
      - ifs_trimmed and the dc rows; the step-halving run of ``make convergence``
    * - R3-2
      - DAC1's offset followed the trim code and the process (-26 to +26 nA at the trimmed codes), because the plates' common mode moved with the code and the R_R-side gates released process-dependent channel charge.
