@@ -12,11 +12,12 @@ vrst rst0 0 0
 rrst rst0 rst 50
 
 * QUANTIZER
-* The input changes sign every cycle in phi2, so Q toggles and both bit phases are seen.
+* The input changes sign every cycle in phi2, so Q toggles and both bit phases are seen. It steps
+* by 300 mV about VCMB, well beyond any sample's comparator offset.
 vcm vcmb0 0 0.9
 rcm vcmb0 vcmb 10k
 ccm vcmb 0 2p
-vv3 v30 0 pwl(0 0.85 30n 0.85 31n 0.95 80n 0.95 81n 0.85 130n 0.85 131n 0.95 180n 0.95 181n 0.85 230n 0.85 231n 0.95 280n 0.95 281n 0.85)
+vv3 v30 0 pwl(0 0.6 30n 0.6 31n 1.2 80n 1.2 81n 0.6 130n 0.6 131n 1.2 180n 1.2 181n 0.6 230n 0.6 231n 1.2 280n 1.2 281n 0.6)
 rv3 v30 v3 10k
 cv3 v3 0 500f
 xcmp vddq 0 vcmb v3 pc q qb comparator
