@@ -6,7 +6,7 @@ DEVICES := build/gds/devices
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 BLOCK_BENCHES := loop1 trim ota1 loop2 loop3 dac_rz comparator clockgen vfs bias
 
-.PHONY: all dc tables loop layout layout-png test pytest signoff pending crossings convergence clean
+.PHONY: all dc tables loop layout layout-png test pytest signoff pending crossings convergence clean model
 
 all: dc
 
@@ -29,11 +29,26 @@ layout-png: layout
 	klayout -zz -r layout/render.py -rd gds=build/gds/zanscr_core.gds -rd png=doc/zanscr_core_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-pytest: tables loop
+# the real-number model, one binary for every corner
+MODEL := build/model/zanscr_model
+MODEL_SOURCES := model/zanscr_model.sv model/zanscr_model_tb.sv
+
+model: $(MODEL)
+
+# Each build has its own folder and ends in a rename, because make test builds the model from the
+# pytest and signoff steps at once.
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	@work=$$(mktemp -d build/model/build.XXXXXX) && \
+	verilator --binary -O2 -CFLAGS -O2 --timescale 1ns/1ps --top-module zanscr_model_tb -Mdir $$work -o zanscr_model $(MODEL_SOURCES) > $$work.log 2>&1 \
+	  || { cat $$work.log; rm -rf $$work $$work.log; exit 1; }; \
+	mv $$work/zanscr_model $@ && rm -rf $$work $$work.log
+
+pytest: tables loop model
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole; a failure in one still runs the others
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
