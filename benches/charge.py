@@ -2,8 +2,6 @@
 from spice import PERIOD, BenchError, includes, run, supplies, trim_sources
 
 NOMINAL_CODE = 15               # untrimmed part
-TRIM_STEP = 0.00978             # nominal ladder step, share of the centre V_FS
-TRIM_CENTRE = 15.5
 TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
@@ -11,7 +9,7 @@ CYCLES = 3                      # D alternates; the first clock after the operat
                                 # to 0.02% (make convergence runs one clock more)
 STEP = 0.05e-9                  # make convergence halves it
 RELTOL = 1e-5                   # the offset, a difference of two charges, moved by 1.2 nA at 1e-4
-TESTER_RELTOL = 1e-4            # the tester's search needs I_FS alone, to a small share of a 1% step
+TESTER_RELTOL = 1e-4            # the tester's model needs I_FS alone, to a small share of a 1% step
 TESTER_STEP = 0.1e-9
 TESTER_DECK = dict(step=TESTER_STEP, reltol=TESTER_RELTOL)   # the tester's deck, wherever it runs
 
@@ -102,43 +100,3 @@ def full_scale(q_one, q_zero):
 
 def offset(q_one, q_zero):
     return (q_one + q_zero) / (2 * PERIOD)
-
-
-def code_for(full_scale_at_top, target):
-    """The code whose V_FS gives the target, from I_FS at code 31 and the linear ladder."""
-    top = 1 + (31 - TRIM_CENTRE) * TRIM_STEP
-    wanted = top * target / full_scale_at_top
-    return clip(round(TRIM_CENTRE + (wanted - 1) / TRIM_STEP))
-
-
-def code_between(first, second, target):
-    """The code for the target on the line through two measured (code, I_FS) points.
-
-    I_FS is affine, not proportional, in the code, so the first guess from code 31 alone is
-    refined this way once it has been measured.
-    """
-    (code_a, current_a), (code_b, current_b) = first, second
-    if code_a == code_b or current_a == current_b:
-        return clip(code_a)
-    slope = (current_b - current_a) / (code_b - code_a)
-    return clip(round(code_a + (target - current_a) / slope))
-
-
-def clip(code):
-    return min(31, max(0, code))
-
-
-def tester_code(where):
-    """The tester's code for this part, at 27 C and 1.8 V: code 31, a guess from the linear ladder,
-    then the line through both. Returns the code and the measured (code, I_FS) points."""
-    at_tester = dict(vdd=TRIM_VDD, temp=TRIM_TEMP, label="_tester", **TESTER_DECK)
-    measured = {31: full_scale(*charge_per_clock(where, 31, **at_tester)[:2])}
-    guess = code_for(measured[31], TARGET)
-    if guess not in measured:
-        measured[guess] = full_scale(*charge_per_clock(where, guess, **at_tester)[:2])
-    code = code_between((31, measured[31]), (guess, measured[guess]), TARGET)
-    if code not in measured:
-        measured[code] = full_scale(*charge_per_clock(where, code, **at_tester)[:2])
-    if min(measured.values()) <= 0:
-        raise BenchError(f"the DAC charge has the wrong sense at the tester: {measured}")
-    return code, guess, measured

@@ -4,11 +4,12 @@ import sys
 
 import numpy as np
 
-from charge import full_scale, tester_code
+from charge import full_scale
 from model_params import measure
 from model_run import run_model
 from spectrum import SpectrumError, dynamic_range_db, power_spectrum, sndr_db, stream
 from spice import PERIOD, BenchError, corner
+from tester_part import tester_code
 
 RATE = 1 / PERIOD
 FULL_SCALE = 750e-9             # peak, the specification's full scale
@@ -32,6 +33,10 @@ TONE = 67 * RATE / RECORD
 # the level, and the top levels show where the loop overloads.
 SWEEP_DBFS = (-80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -2, -1)
 
+# DC transfer for the datasheet, noise off, 2^14 clocks a point after the same settle
+DC_INPUTS_NA = (-600, -450, -375, -300, -150, 0, 150, 300, 375, 450, 600)
+DC_CLOCKS = 2 ** 14
+
 
 def record(where, parameters, code, level_dbfs, noise=True):
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
@@ -42,7 +47,7 @@ def record(where, parameters, code, level_dbfs, noise=True):
 
 def main():
     where = corner()
-    code, _, _ = tester_code(where)
+    code, _ = tester_code(where)
     parameters = measure(where, [code])
     ifs = full_scale(parameters[f"q_one_{code}"], parameters[f"q_zero_{code}"])
 
@@ -62,6 +67,12 @@ def main():
     np.savetxt(where.folder / "sndr_sweep.txt", np.column_stack([SWEEP_DBFS, sweep]), fmt="%.3f",
                header="level_dbfs sndr_db, 0 dBFS is 750 nA peak")
     dynamic_range = dynamic_range_db(SWEEP_DBFS, sweep)
+
+    # DC TRANSFER
+    densities = [run_model(where.folder, parameters, current * 1e-9, code, DC_CLOCKS, settle=SETTLE).mean()
+                 for current in DC_INPUTS_NA]
+    np.savetxt(where.folder / "dc_transfer.txt", np.column_stack([DC_INPUTS_NA, densities]), fmt="%.6f",
+               header=f"input_na density, model, noise off, I_FS = {ifs * 1e9:.2f} nA")
 
     print(f"code = {code}")
     print(f"ifs_na = {ifs * 1e9:.2f}")

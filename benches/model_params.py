@@ -277,6 +277,14 @@ def measure(where, codes, vdd=None, temp=None, charge_deck=None):
     codes = list(codes)
     if not codes:
         raise BenchError("the parameter set needs at least one code")
+    parameters = blocks(where, vdd, temp)
+    add_charges(where, parameters, codes, vdd, temp, charge_deck)
+    return parameters
+
+
+def blocks(where, vdd=None, temp=None):
+    """Every parameter but DAC1's charges, which a bench that has measured them already adds with
+    set_charges."""
     parameters = design_parameters()
     parameters = {name: value for name, value in parameters.items() if not name.startswith("q_")}
     parameters.update(ELECTRODE)
@@ -310,8 +318,6 @@ def measure(where, codes, vdd=None, temp=None, charge_deck=None):
 
     _, values, _ = run(where, "params_noise", with_includes(where, "noise.sp", vdd, temp), ("in_ota_pa",))
     parameters["noise_density"] = values["in_ota_pa"] * 1e-12 / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
-
-    add_charges(where, parameters, codes, vdd, temp, charge_deck)
     return parameters
 
 
@@ -320,8 +326,14 @@ def add_charges(where, parameters, codes, vdd=None, temp=None, charge_deck=None)
     conditions must be those of the rest of the set."""
     for code in sorted(set(int(code) for code in codes)):
         q_one, q_zero, _ = charge_per_clock(where, code, vdd=vdd, temp=temp, label="_params", **(charge_deck or {}))
-        parameters[f"q_one_{code}"] = q_one
-        parameters[f"q_zero_{code}"] = q_zero
+        set_charges(where, parameters, code, q_one, q_zero)
+    return parameters
+
+
+def set_charges(where, parameters, code, q_one, q_zero):
+    """Q(D=1) and Q(D=0) at one code, measured at the conditions of the rest of the set."""
+    parameters[f"q_one_{code}"] = q_one
+    parameters[f"q_zero_{code}"] = q_zero
     check(parameters)
     write_parameters(where.folder / "measured_parameters.txt", parameters)
     return parameters

@@ -7,14 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from charge import TRIM_CENTRE, TRIM_STEP
 from spice import PERIOD, ROOT, BenchError
+from tester.trim import CODES, ladder
 
 sys.path.insert(0, str(ROOT / "design"))
 import loop  # noqa: E402
 
 MODEL_BINARY = ROOT / "build" / "model" / "zanscr_model"
-CODES = range(32)
 EXTREME = re.compile(r"^(v[123]_(?:min|max)) = ([-+0-9.eE]+)$", re.M)
 
 # BIAS DESIGN VALUES
@@ -71,7 +70,7 @@ def design_parameters():
         "noise_density": 21e-12 / math.sqrt(loop.BAND[1] - loop.BAND[0]),
     }
     for code in CODES:
-        charge = loop.I_FS * PERIOD * (1 + (code - TRIM_CENTRE) * TRIM_STEP)
+        charge = loop.I_FS * PERIOD * ladder(code)
         parameters[f"q_one_{code}"] = charge
         parameters[f"q_zero_{code}"] = -charge
     return parameters

@@ -2,10 +2,11 @@
 """Recovery of the whole modulator after 50 cycles at 1.5 I_FS."""
 import sys
 
-from charge import TRIM_TEMP, TRIM_VDD, charge_per_clock, full_scale, tester_code
+from charge import charge_per_clock, full_scale
 from dc import INPUT, RELEASE, SETTLE, modulator_deck
 from density import DensityError, ones_density, read_waveform, recovery_cycles
 from spice import PERIOD, BenchError, corner, run
+from tester_part import tester_code
 
 OVERLOAD_CYCLES = 50
 WINDOW = 128
@@ -15,12 +16,9 @@ AFTER = 100
 
 def main():
     where = corner()
-    code, _, tester = tester_code(where)
-    # I_FS sets the overload's 1.5 I_FS and the density that the loop must come back to. At the
-    # tester's own supply and temperature the tester's last reading is that figure (within 0.05% of
-    # the judged deck, far inside the 0.02 density band), so no second charge deck runs there.
-    at_tester = where.vdd == TRIM_VDD and where.temp == TRIM_TEMP
-    ifs = tester[code] if at_tester else full_scale(*charge_per_clock(where, code)[:2])
+    code, _ = tester_code(where)
+    # I_FS sets the overload's 1.5 I_FS and the density that the loop must come back to
+    ifs = full_scale(*charge_per_clock(where, code)[:2])
     if ifs <= 0:
         raise BenchError("the DAC charge has the wrong sense")
     cycles = SETTLE + OVERLOAD_CYCLES + AFTER + WINDOW + HOLD
@@ -32,7 +30,7 @@ def main():
     _, bits = ones_density(time, clk, dout, where.vdd, release, 0, cycles)
     target = 0.5 + INPUT / (2 * ifs)
     print(f"code = {code}")
-    print(f"{'ifs_tester_na' if at_tester else 'ifs_na'} = {ifs * 1e9:.2f}")
+    print(f"ifs_na = {ifs * 1e9:.2f}")
     try:
         recovery = recovery_cycles(bits, SETTLE + OVERLOAD_CYCLES, target, WINDOW, 0.02, HOLD)
     except DensityError as error:

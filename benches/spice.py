@@ -2,10 +2,12 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))   # the tester's procedure is the package tester/
 PERIOD = 50e-9
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
