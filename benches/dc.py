@@ -6,8 +6,12 @@ import sys
 import numpy as np
 
 from density import DensityError, ones_density, read_waveform
-from charge import charge_per_clock, full_scale, offset, tester_code
+from charge import charge_per_clock, full_scale, offset
+from headroom import margin, v3_linear_range
+from model_params import blocks, set_charges
+from model_run import run_model
 from spice import PERIOD, BenchError, corner, includes, run, supplies, trim_sources
+from tester_part import tester_code
 
 INPUT = 300e-9
 IIN_NA = "SIGNOFF_IIN_NA"      # set by the rows that run other input currents
@@ -15,10 +19,11 @@ RESET_CYCLES = 5
 SETTLE = 32
 WINDOW = 256
 RELEASE = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9     # RST falls here
+TRAN_STEP = 0.2e-9      # make convergence halves it twice
 
 
 # WHOLE MODULATOR
-def modulator_deck(where, current, cycles, code, step=None):
+def modulator_deck(where, current, cycles, code, step=None, tran_step=TRAN_STEP):
     """step = (start, stop, current) adds a pulse of input current (the overload bench)."""
     vdd = where.vdd
     release = RELEASE
@@ -42,14 +47,15 @@ xdut vdd 0 iin vref ibias clk rst trim0 trim1 trim2 trim3 trim4 dout zanscr
 cdout dout 0 10f
 * KLU solves the same equations as ngspice's default Sparse 1.3, in less time
 .options method=gear klu
-.tran 0.1n {stop:g}
+.tran {tran_step:g} {stop:g}
 .control
 set wr_singlescale
 set numdgt=12
-save v(clk) v(dout) i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
+save v(clk) v(dout) i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx) v(xdut.v1) v(xdut.v2) v(xdut.v3)
 run
 wrdata modulator.txt v(clk) v(dout)
 wrdata supply.txt i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
+wrdata states.txt v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.vcmb)
 .endc
 .end
 """
@@ -79,9 +85,21 @@ def supply_figures(where, start, stop):
     return figures
 
 
+def state_ranges(where, start, stop):
+    """Lowest and highest V1, V2 and V3 between start and stop, in V."""
+    data = np.loadtxt(where.folder / "states.txt", ndmin=2)
+    if data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise BenchError("states.txt is garbled")
+    keep = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    if keep.sum() < 10:
+        raise BenchError("too few points in states.txt between the window's ends")
+    return {name: (data[keep, column].min(), data[keep, column].max())
+            for column, name in ((1, "v1"), (2, "v2"), (3, "v3"))}
+
+
 def main():
     where = corner()
-    code, _, _ = tester_code(where)
+    code, _ = tester_code(where)
     q_one, q_zero, vg_offset = charge_per_clock(where, code)
     ifs = full_scale(q_one, q_zero)
     if ifs <= 0:
@@ -95,13 +113,25 @@ def main():
     target = 0.5 + current / (2 * ifs)
     start = release + SETTLE * PERIOD
     supply = supply_figures(where, start, start + WINDOW * PERIOD)
+    states = state_ranges(where, start, start + WINDOW * PERIOD)
+    low, high = v3_linear_range(where)
+    # V3's mean moves with the comparator's offset, by up to the offset row's bound either way
+    v3_margin = margin(*states["v3"], low, high)
     simulated = time[-1] * 1e6
+
+    # MODEL AT THE SAME INPUT, CODE, SETTLE AND WINDOW
+    # The model's noise is off, because the transistors make none in a transient.
+    parameters = set_charges(where, blocks(where), code, q_one, q_zero)
+    model_bits = run_model(where.folder, parameters, current, code, WINDOW, settle=SETTLE, noise=False)
+    model_density = float(np.mean(model_bits))
 
     print(f"input_na = {current * 1e9:.2f}")
     print(f"code = {code}")
     print(f"density = {density:.5f}")
     print(f"density_target = {target:.5f}")
     print(f"density_err = {density - target:.5f}")
+    print(f"model_density = {model_density:.5f}")
+    print(f"model_diff = {model_density - density:.5f}")
     print(f"q_one_fc = {q_one * 1e15:.4f}")
     print(f"q_zero_fc = {q_zero * 1e15:.4f}")
     print(f"ifs_na = {ifs * 1e9:.2f}")
@@ -112,6 +142,12 @@ def main():
     print(f"vcmb_pp_mv = {supply['vcmb_pp'] * 1e3:.3f}")
     print(f"vcmb_shift_mv = {supply['vcmb_shift'] * 1e3:.3f}")
     print(f"vcmx_shift_mv = {supply['vcmx_shift'] * 1e3:.3f}")
+    for name, (lowest, highest) in states.items():
+        print(f"{name}_min_v = {lowest:.4f}")
+        print(f"{name}_max_v = {highest:.4f}")
+    print(f"v3_linear_low_v = {low:.4f}")
+    print(f"v3_linear_high_v = {high:.4f}")
+    print(f"v3_margin_mv = {v3_margin * 1e3:.1f}")
     print(f"sim_us_per_cpu_minute = {simulated / (seconds / 60):.3f}")
 
 
