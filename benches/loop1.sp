@@ -46,8 +46,9 @@ rrstb rstbs rstb 50
 xcore vdd vss vh vl vcmx vcma iin v1 rst rstb p1 p1b p2d p2db p2x p2xb p2dl p2dlb p2xl p2xlb ib1 zanscr_core
 
 * ELECTRODE AND NEXT STAGE
+.param electrode = 5p
 vcell cell 0 0.9
-cel iin cell 5p
+cel iin cell {electrode}
 rel iin cell 10meg
 vg2 vg2 0 0.9
 rnext v1 vg2 200k
@@ -108,6 +109,10 @@ meas ac ugf_mhz find fmhz when mag=0 fall=1
 meas ac pm_deg find margin when mag=0 fall=1
 meas ac ugf_reset_mhz find fmhz when magr=0 fall=1
 meas ac pm_reset_deg find marginr when magr=0 fall=1
+
+* LOOP GAIN FOR THE DATASHEET
+set wr_singlescale
+wrdata loop1_gain.txt mag margin
 .endc
 
 .end
