@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, and a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2). The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2), and a review of the drawn core and of the model and logic plan added R4-1 to R4-8. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations, except those of R4-1 to R4-3, which came from runs of the project's own decks.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An untrimmed cap-low part has I_FS near 630 nA, so the tester's +-375 nA sits at or beyond the maximum stable amplitude.
      - medium
      - The tester measures at code 31, computes the code from the linear ladder and verifies it at that code.
-     - trim bench and tests/test_trim_code.py; the tester procedure on the model is not built yet
+     - ifs_trimmed, whose trim bench picks each sample's code with the tester's procedure on the model, and tests/test_tester_trim.py with parts at both ends of the spread
    * - DR9
      - Shorting C_I in reset raised OTA1's feedback factor to 1 and left about 22 degrees of phase margin.
      - medium
@@ -117,6 +117,46 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - OTA1's pair and mirror were enlarged (one instance per finger, so each finger draws its own mismatch), which brings the estimate to 0.36 mV sigma. Loop1 was rechecked at every corner.
      - ota1_offset and dac_offset with 10 samples, loop1_ugf and loop1_pm
+   * - R4-1
+     - The comparator's 1 by 0.15 um pair gave -64 to +53 mV of offset over 10 samples. The clock-generator bench stepped V3 by only 50 mV, so one crossing sample never raised P2X, and 3 sigma of offset takes V3 near 0.5 V at ss_cold.
+     - medium
+     - The pair is 4 by 0.3 um (an estimate of 5.6 mV sigma from the kit's coefficients), with the kickback NMOS resized to null the decision offset. A bisection deck measures the offset, and the project row comparator_offset holds it within 30 mV over 10 samples at every corner. The clock-generator bench steps V3 by 300 mV. The dc bench measures integrator 3's linear output range (gain within 6 dB of its mid-swing value) and prints how far V3's extremes, each moved outward by the 30 mV bound, stay inside it. The model carries the measured offset.
+     - comparator_offset, comparator_delay, v3_headroom (+300 nA, every corner), v3_headroom_range (+-375 nA, ss_cold and ss_hot), and the clock-generator crossings
+   * - R4-2
+     - The bias mirrors are kit devices of m = 5 to 70 units, which draw one mismatch for the whole device, so the crossings' -6.7% on IB2 is not the real mismatch.
+     - low
+     - See the entry "Bias mismatch (R4-2)" below.
+     - bias_low and bias_high
+   * - R4-3
+     - The whole-modulator deck's step had only been compared with 0.2 ns at tt, and its nine runs held most of CI's CPU time.
+     - medium
+     - ``make convergence`` runs the deck at tt and ss_cold with its step halved and quartered (benches/converge_dc.py). The runs supported 0.2 ns, which cuts each run by about 30%. CI records its CPU time beside its wall time.
+     - ``make convergence`` (doc/failures.rst, "Whole-modulator step"), and the CI times in the README
+   * - R4-4
+     - The plan's integrator-1 equation had the wrong sign, so the model's density at +300 nA would be 0 against 0.70.
+     - high
+     - The model integrates C_I dV1/dt = -(I_in - I_el - I_dac1).
+     - model_agreement, and tests/test_model.py (density above 0.5 at +300 nA)
+   * - R4-5
+     - The model took DAC1's charge at one code, so the tester's reading at code 31 would use another code's charge.
+     - high
+     - The trim code is an input of the model, and the parameter set holds Q(D=1) and Q(D=0) at each code that is run. The tester's part measures each code's charges at 27 C and 1.8 V the first time the procedure sets it, and the model stops on a code whose charges are missing.
+     - ifs_trimmed, and tests/test_model.py
+   * - R4-6
+     - With 305 Hz bins and a Hann window, a 2 nA offset leaks into the band's first bin and reads as 47 dB of SNDR.
+     - high
+     - The model bench takes out the record's mean before the window and starts the band at bin 3 (916 Hz), the first clear of the window's DC lobe.
+     - sndr, dynamic_range, and tests/test_spectrum.py (an offset that must not count)
+   * - R4-7
+     - The tester's window was not fixed, and 256 clocks leave I_FS about two codes uncertain.
+     - medium
+     - Every tester reading is 65,536 clocks after a 256-clock settle.
+     - tests/test_tester_trim.py, and ifs_trimmed
+   * - R4-8
+     - The model's parameters left out the corner's R and C, so every corner would show the typical loop.
+     - medium
+     - A short deck measures C_I, C2, C3, R2, R3 and C_R with the kit's devices at the corner, and the model bench and the dc bench use them.
+     - sndr at every corner, model_agreement at every corner
 
 VCMB under the return-to-zero DACs (R3-4)
 -----------------------------------------

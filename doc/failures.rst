@@ -276,3 +276,115 @@ the second group of whole-modulator runs starts once the trim runs have freed fo
 in, and ends 27 minutes later. The step cap of the whole-modulator deck (0.1 ns, which sets the size of
 most of its steps) is the remaining lever, and needs its own convergence run of the
 count before it moves.
+
+Whole-modulator step
+--------------------
+
+The whole-modulator deck of the dc, dc_range, overload and v3_headroom rows ran gear with its step capped at 0.1 ns, and that cap had only been compared with 0.2 ns at tt. ``make convergence`` now also runs the dc bench's deck at +300 nA with its step halved and quartered (benches/converge_dc.py). Its first run, on 2026-12-23, used the cells of commit 457e8d2 (the comparator's earlier 1 by 0.15 um pair) and steps of 0.2, 0.1 and 0.05 ns, at each corner's tester code of that commit. It gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Density
+     - V1 range (V)
+     - V2 range (V)
+     - V3 range (V)
+     - CPU minutes
+   * - tt, code 13
+     - 0.2 ns
+     - 0.69922
+     - 0.8161 to 0.8667
+     - 0.9558 to 1.1202
+     - 0.6054 to 1.0201
+     - 6.61
+   * - tt
+     - 0.1 ns
+     - 0.70312
+     - 0.8185 to 0.8667
+     - 0.9563 to 1.1194
+     - 0.6070 to 1.0244
+     - 9.69
+   * - tt
+     - 0.05 ns
+     - 0.69922
+     - 0.8188 to 0.8660
+     - 0.9561 to 1.1172
+     - 0.6094 to 1.0227
+     - 15.45
+   * - ss_cold, code 2
+     - 0.2 ns
+     - 0.69922
+     - 0.8214 to 0.8606
+     - 0.9828 to 1.1091
+     - 0.6546 to 0.9948
+     - 6.63
+   * - ss_cold
+     - 0.1 ns
+     - 0.69922
+     - 0.8215 to 0.8607
+     - 0.9817 to 1.1095
+     - 0.6576 to 1.0017
+     - 9.44
+   * - ss_cold
+     - 0.05 ns
+     - 0.70312
+     - 0.8214 to 0.8615
+     - 0.9790 to 1.1121
+     - 0.6522 to 1.0036
+     - 15.14
+
+Against the 0.1 ns run, 153 of the 256 bits differed at 0.05 ns at both corners, and 151 (tt) and 24 (ss_cold) at 0.2 ns. The bit sequence of a sigma-delta loop parts from any small change of its state, so the count is the figure to judge, and it moved by at most one bit of the 256 (0.0039) between any two steps, at both corners. One bit is the resolution of a 256-cycle density, so no step can show a move smaller than that, and the density rows keep a margin of at least four bits. V1 to V3 moved by at most 7 mV, against a V3 headroom of about 180 mV at tt (v3_headroom). We set the cap to 0.2 ns, which took 6.6 CPU minutes a run in place of 9.6 on this machine. ``make convergence`` now runs 0.2, 0.1 and 0.05 ns, the deck's own step halved twice.
+
+Comparator offset missed by the clock-generator bench
+-----------------------------------------------------
+
+The clock-generator bench stepped V3 by only 50 mV about VCMB, while the comparator's 1 by 0.15 um pair gave up to 66 mV of offset (the offset deck, 10 samples at tt and ff_hot, sigma 34 mV). In one crossing sample at ff, 1.9 V, res and cap high, the latch then resolved the same way every clock and P2X never rose. The pair is now 4 by 0.3 um, for 7.7 mV sigma over the same 10 samples (-11.8 to +15.8 mV over the four corners), and the bench steps V3 by 300 mV. All 12 crossing samples of the clock-generator bench then measured a phase gap of at least 0.594 ns (``signoff sim studies/crossings.toml clockgen`` at the six crossings with 2 samples).
+
+Kickback compensation with the larger pair
+------------------------------------------
+
+Scaling the compensating NMOS with the new pair (2.8 by 0.3 um) left 1.8 mV of systematic offset, and the comparator bench, which alternates 1 mV of overdrive, stopped toggling, so every delay measure failed. The pair draws 4.8 fC at evaluation but returns 4.1 fC at reset, so no width cancels both edges. design/size_comparator.py now picks the width that nulls the decision offset at the inputs' own impedances (1.9 um, within 0.12 mV at every corner). About 2 fC a clock edge remains on VCMB and V3, against under 0.1 fC with the old pair.
+
+Model code 0 without charges
+----------------------------
+
+The first model kept the loaded trim code in a 5-bit signal that started at X. Verilator has only two states, so X became 0, and at code 0 the model never looked up its charges. DAC1 then gave no charge and the loop railed even at 100 nA. A model test of every code caught it, and the remembered code is now an integer that starts at -1.
+
+Amplifier sweep too narrow at ff_hot
+------------------------------------
+
+The model's parameter deck swept each OTA's output by 1.0 V either way to find its limits. At 1.9 V the unloaded integrator-3 OTA still had a gain of about 1.7 at 1.85 V, so no limit was found and the model bench stopped. The sweep now runs 1.3 V either way, past both rails, and a sweep that finds no limit still fails.
+
+Counter flow on a tight die
+---------------------------
+
+At 40% utilisation the counter's die was 71 um wide, and the pins on its edge broke the metal3 spacing to the VSS straps. Detailed routing took 339 s and 25 iterations to clear them, and the flow 6 minutes 45 s. The die is now 110 um with the core about 10 um inside each edge, and routing converges in 4 iterations (20 s, about 80 s for the whole flow on 2 cores).
+
+Block transient decks without a halving run
+-------------------------------------------
+
+The clock-generator, comparator, comparator-offset and dac_rz decks run at a 10 ps step, and the model's DAC deck at 50 ps, with no recorded halving run. ``make convergence`` now runs each at half its step (benches/converge_blocks.py). Its run on 2026-12-23, at tt, ss_cold and ff_hot on the cells of commit 27695b2 (bias cell as then in the tree), moved each judged figure by far less than a tenth of its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest move on halving
+     - Limit and worst figure
+   * - phase gap
+     - -1.2 ps (ff_hot)
+     - at least 0.5 ns, 0.649 ns at ff_hot
+   * - comparator delay
+     - +0.8 ps (ff_hot)
+     - at most 2 ns, 0.636 ns at ss_cold
+   * - comparator offset
+     - 0 (the deck resolves 0.24 mV)
+     - within 30 mV
+   * - dac_rz mismatch
+     - +0.0045% (ff_hot)
+     - within 2%, -1.28% at ss_cold
+   * - model's DAC2 and DAC3 charges
+     - 0.62% of DAC2's charge with D = 0 (tt), at most 0.3% of the others
+     - no row of their own, and the model's SNDR keeps about 11 dB of margin
