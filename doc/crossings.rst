@@ -47,16 +47,12 @@ Met at every crossing
 
 The dc bench picked codes 2 (ss) and 27 (ff) at these crossings.
 
-Not met or not explained
-------------------------
+Reruns after the review of the drawn core
+------------------------------------------
 
-- Clock generator at ff, 1.9 V, res and cap high, 0 C and 85 C: in one of two mismatch samples the
-  bench's P2X phase never rose after 180 ns, so its phase measures failed and the run failed. The other
-  sample and every other crossing met the phase gap. The cause is not yet found; it stands open in
-  signoff/pending as crossings_clockgen.
-- Bias block with mismatch: the bias rows are nominal, and the nominal crossings gave -0.97% and
-  +1.11%. The two mismatch samples gave output errors up to -6.7% (IB2). The kit draws one mismatch for
-  a device of m units, so a sample with m > 1 overstates it; the figure is not yet judged on devices
-  drawn as separate units. It stands open in signoff/pending as crossings_bias.
+Two items of that run were open and have been rerun on 2026-12-23 with ``signoff sim studies/crossings.toml`` at the same six crossings and two mismatch samples.
 
-The logs are in build/crossings/ and build/crossings_blocks.log of that run; they are not committed.
+- Clock generator at ff, 1.9 V, res and cap high: in one of two mismatch samples P2X never rose after 180 ns. The cause was the comparator's offset, up to 66 mV with its earlier 1 by 0.15 um pair, against a V3 step of only 50 mV in the bench, so the latch resolved the same way every clock. With the 4 by 0.3 um pair and a V3 step of 300 mV (commit f396904), all 12 sample runs measured, P2X rose in every one, and the smallest phase gap was 0.594 ns (ff_cold_rc_high).
+- Bias block with mismatch: the earlier block used kit devices of m = 5 to 70 units, which draw one mismatch for the whole device, so the two samples' -6.7% (IB2) overstated it. With every mirror unit its own instance (commit 75d0422), the crossings gave -0.78% (ID3, ss_cold and ss_cold_rc_low, sample 1) and +0.18% (ff_cold_rc_high, sample 2). The bias rows themselves now run with 10 samples at every corner.
+
+The figures in the table above for the comparator delay (1.10 ns) and the bias are those of the earlier cells. The logs are under build/ of each run and are not committed.

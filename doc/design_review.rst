@@ -188,3 +188,8 @@ The dc bench prints VCMB's peak-to-peak ripple and its mean less VCMX's over the
      - +0.24 mV
 
 The shift of VCMB follows the input, because the bit density sets how long each DAC dumps into it. Through R2 it acts as an error current of at most 0.59 mV / 400 kOhm = 1.5 nA at integrator 2's input. Referred to the input it is multiplied by 2 pi f C_I R2, which is zero at DC and 0.63 at 100 kHz, so it stays under 1 nA in band, and the density rows at +-375 nA hold within 0.0044. VCMX moves with the input current through the ladder's source resistance, but VCMA follows it and OTA1 holds the virtual ground on VCMA, so the SCR-DAC sees no difference at low frequency. No separate dump node was added.
+
+Bias mismatch (R4-2)
+--------------------
+
+Every PMOS mirror unit of the bias block (142.9 nA) is now its own w = 1, l = 20 um instance, in groups of five under a subcircuit of our own with no m, so each unit draws its own mismatch. The counts are 70 for the diode and IB1, 35 for IB2 and IB3, 5 for ID2 and 12 for ID3. Each output has a low-voltage PMOS cascode, and the NMOS master and sink are four self-cascoded pairs with low-threshold upper devices (doc/failures.rst, the three bias entries). The bias rows run with 10 samples at every corner. In ``signoff sim`` of the bias bench at the four corners with 10 samples, during design on the cells of commit 75d0422, the worst outputs were -0.92% (ss_cold, sample 3, ID2) and +0.36% (ff_hot, sample 7, ID3), and at the six crossings with two samples -0.78% and +0.18%, against 2%. The ota1, dac_rz, loop2 and comparator benches feed their blocks from bench sources, so their figures do not depend on this cell.

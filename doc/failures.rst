@@ -388,3 +388,18 @@ The clock-generator, comparator, comparator-offset and dac_rz decks run at a 10 
    * - model's DAC2 and DAC3 charges
      - 0.62% of DAC2's charge with D = 0 (tt), at most 0.3% of the others
      - no row of their own, and the model's SNDR keeps about 11 dB of margin
+
+Common bias error from the sink's drain
+---------------------------------------
+
+With the mirrors first drawn as separate units, every bias output still read the same error before any mismatch (-0.97% at ss_cold, +1.11% at ff_hot), and the 10-sample rows missed 2% at ss_cold (-2.1 to -2.3% with PMOS units of 2 by 16, 2 by 20 and 3 by 20 um). The NMOS sink's drain sits at pref (0.57 V at ss_cold, 0.91 V at ff_hot) while the master's sits at IBIAS (0.71 and 0.64 V), and with the channel-length modulation of the L = 8 um NMOS that gave -0.48% at ss_cold. The L = 4 um PMOS added about 1.1% a volt over the 0.4 to 1.0 V pins. We cascoded every PMOS output from a separate 2.5 uA branch and self-cascoded the NMOS master and sink (bench runs with 10 samples at the four corners).
+
+Self-cascode in triode
+----------------------
+
+Standard-threshold upper devices in the NMOS self-cascodes left the lower devices at 0.12 V of Vds, in triode, and a 1.1 mV drain difference between master and sink still gave -0.56%. Low-threshold upper devices of w = 16, l = 4 um keep the lower ones saturated (0.22 V against a Vdsat of 0.19 V at ss_cold), and the common error fell to -0.09%.
+
+Mirror mismatch that did not fall with width
+--------------------------------------------
+
+In strong inversion at a fixed current, a mirror's current mismatch falls with its length, not with its area, so wider PMOS units did not help. Each unit is now its own w = 1, l = 20 um device (0.87% a unit), and the 10-sample bench gives 0.24 to 0.28% sigma on ID2 and a worst output of -0.92% (ss_cold, sample 3). The unit cannot grow longer or narrower without the sink being checked again, because pref sits at 0.39 V at ss_cold.
