@@ -27,6 +27,16 @@ module reset_tb;
         checks++;
     endtask
 
+    // one clock, with the outputs checked a tenth of a period after the rising edge
+    task automatic clock_and_check;
+        CLK = 1'b0;
+        #(PERIOD / 2);
+        CLK = 1'b1;
+        #(PERIOD / 10);
+        check_outputs();
+        #(PERIOD / 2 - PERIOD / 10);
+    endtask
+
     initial begin
         // RESET WITH THE CLOCK UNKNOWN
         #(PERIOD / 5);
@@ -35,14 +45,7 @@ module reset_tb;
         check_outputs();
 
         // RESET WITH THE CLOCK RUNNING
-        repeat (4) begin
-            CLK = 1'b0;
-            #(PERIOD / 2);
-            CLK = 1'b1;
-            #(PERIOD / 10);
-            check_outputs();
-            #(PERIOD / 2 - PERIOD / 10);
-        end
+        repeat (4) clock_and_check();
 
         // RELEASE, NO START
         CLK = 1'b0;
@@ -52,14 +55,7 @@ module reset_tb;
         RST = 1'b0;
         START = 1'b0;
         #(PERIOD / 2 - PERIOD / 10);
-        repeat (4) begin
-            CLK = 1'b0;
-            #(PERIOD / 2);
-            CLK = 1'b1;
-            #(PERIOD / 10);
-            check_outputs();
-            #(PERIOD / 2 - PERIOD / 10);
-        end
+        repeat (4) clock_and_check();
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", $countones(unknown));
