@@ -12,12 +12,11 @@ import gmid  # noqa: E402
 I_MASTER = 10e-6
 TARGETS = {"IB1": 10e-6, "IB2": 5e-6, "IB3": 5e-6, "ID2": 0.71e-6, "ID3": 1.71e-6}
 UNITS_IB2 = 35          # IB2 and IB3 in units, chosen so that ID2 and ID3 round to whole units
-GROUP = 5               # units in one bias_unit5 instance
 
 # PMOS MIRROR UNIT AND CASCODE
 UNIT_W = 1.0
 UNIT_L = 20.0
-CASCODE_W = 1.0         # per unit, repeated with m
+CASCODE_W = 1.0         # per unit
 CASCODE_L = 1.0
 
 # NMOS MASTER, FOUR PAIRS A SIDE
@@ -50,7 +49,7 @@ def main():
     unit_sigma = unit_gm_id * AVT_PFET / math.sqrt(UNIT_W * UNIT_L)
     print(f"PMOS unit {unit * 1e9:.1f} nA, w={UNIT_W:g} l={UNIT_L:g}, gm/ID about {unit_gm_id:.1f}, "
           f"{unit_sigma * 100:.2f}% current sigma a unit")
-    print(f"PMOS cascode w={CASCODE_W:g} l={CASCODE_L:g} a unit, m = units")
+    print(f"PMOS cascode w={CASCODE_W:g} l={CASCODE_L:g} a unit; every branch has m = mult = its units")
 
     nmos_current = I_MASTER / NMOS_PAIRS
     nmos_gm_id = gm_id("nfet", NMOS_W, NMOS_L, nmos_current)
@@ -63,9 +62,8 @@ def main():
     outputs = {"diode": I_MASTER} | TARGETS
     for name, target in outputs.items():
         count = round(target / unit)
-        groups, singles = divmod(count, GROUP)
         sigma = math.hypot(unit_sigma * math.sqrt(1 / count + 1 / diode), nmos_sigma)
-        line = f"{name}: {count} units ({groups} x {GROUP} + {singles})  {count * unit * 1e6:.3f} uA"
+        line = f"{name}: {count} units, m={count} mult={count}  {count * unit * 1e6:.3f} uA"
         if name != "diode":
             line += f"  ({(count * unit / target - 1) * 100:+.2f}%), about {sigma * 100:.2f}% sigma"
         print(line)

@@ -81,27 +81,24 @@ def test_one_unswept_pin_prints_no_worst(tmp_path):
 
 
 def test_cell_units_follow_the_ratios():
-    # every mirror unit must be its own instance of one geometry, or the ratios and the mismatch draws are off
+    # every mirror branch must be one geometry with mult equal to m, or the ratios and the mismatch draws are off
     cell = (ROOT / "cells" / "bias.spice").read_text()
-    group = re.search(r"(?ms)^\.subckt bias_unit5 .*?^\.ends", cell)[0]
-    in_group = re.findall(r"(?m)^x\w+ D G VDD VDD sky130_fd_pr__pfet_01v8 (.*)$", group)
-    assert len(in_group) == 5
     units, geometry, cascodes = {}, set(), {}
     for line in cell.split(".subckt bias VDD", 1)[1].splitlines():
         fields = line.split("$")[0].split()
-        if not fields or not fields[0].startswith("x"):
+        if not fields or not fields[0].startswith("x") or "sky130_fd_pr__pfet_01v8" not in fields:
             continue
         name, drain, gate, source = fields[:4]
-        if fields[-1] == "bias_unit5" and gate == "pref":
-            units[drain] = units.get(drain, 0) + 5
-        elif gate == "pref" and "sky130_fd_pr__pfet_01v8" in fields:
-            assert not any(field.startswith("m=") for field in fields), name
-            geometry.add(tuple(field for field in fields if field[:2] in ("w=", "l=")))
-            units[drain] = units.get(drain, 0) + 1
-        elif gate == "pcas" and source != "VDD":
-            cascodes[drain] = (source, int(next(f[2:] for f in fields if f.startswith("m="))))
-    geometry |= {tuple(field for field in line.split() if field[:2] in ("w=", "l=")) for line in in_group}
-    assert geometry == {("w=1", "l=20")}
+        values = dict(field.split("=", 1) for field in fields[6:])
+        if gate not in ("pref", "pcas") or name == "xpb":
+            continue
+        assert values.get("m") == values.get("mult"), name
+        if gate == "pref":
+            geometry.add((values["w"], values["l"]))
+            units[drain] = units.get(drain, 0) + int(values["m"])
+        else:
+            cascodes[drain] = (source, int(values["m"]))
+    assert geometry == {("1", "20")}
     counts = {pin: units[source] for pin, (source, _) in cascodes.items()}
     assert counts == {"pref": 70, "IB1": 70, "IB2": 35, "IB3": 35, "ID2": 5, "ID3": 12}
     assert all(m == units[source] for source, m in cascodes.values())
