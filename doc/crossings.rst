@@ -53,6 +53,6 @@ Reruns after the review of the drawn core
 Two items of that run were open and have been rerun on 2026-12-23 with ``signoff sim studies/crossings.toml`` at the same six crossings and two mismatch samples.
 
 - Clock generator at ff, 1.9 V, res and cap high: in one of two mismatch samples P2X never rose after 180 ns. The cause was the comparator's offset, up to 66 mV with its earlier 1 by 0.15 um pair, against a V3 step of only 50 mV in the bench, so the latch resolved the same way every clock. With the 4 by 0.3 um pair and a V3 step of 300 mV (commit f396904), all 12 sample runs measured, P2X rose in every one, and the smallest phase gap was 0.594 ns (ff_cold_rc_high).
-- Bias block with mismatch: the earlier block used kit devices of m = 5 to 70 units, which draw one mismatch for the whole device, so the two samples' -6.7% (IB2) overstated it. With every mirror unit its own instance (commit 75d0422), the crossings gave -0.78% (ID3, ss_cold and ss_cold_rc_low, sample 1) and +0.18% (ff_cold_rc_high, sample 2). The bias rows themselves now run with 10 samples at every corner.
+- Bias block with mismatch: the earlier block used kit devices of m = 5 to 70 units, which draw one mismatch for the whole device, so the two samples' -6.7% (IB2) overstated it. With every mirror unit its own instance (commit 75d0422), the crossings gave -0.78% (ID3, ss_cold and ss_cold_rc_low, sample 1) and +0.18% (ff_cold_rc_high, sample 2). With each branch one device whose mult carries its unit count (the cell since then), they gave -1.03% (ss_cold, sample 2) at worst, and no output above 0. The bias rows themselves now run with 10 samples at every corner.
 
 The figures in the table above for the comparator delay (1.10 ns) and the bias are those of the earlier cells. The logs are under build/ of each run and are not committed.

@@ -192,4 +192,4 @@ The shift of VCMB follows the input, because the bit density sets how long each 
 Bias mismatch (R4-2)
 --------------------
 
-Every PMOS mirror unit of the bias block (142.9 nA) is now its own w = 1, l = 20 um instance, in groups of five under a subcircuit of our own with no m, so each unit draws its own mismatch. The counts are 70 for the diode and IB1, 35 for IB2 and IB3, 5 for ID2 and 12 for ID3. Each output has a low-voltage PMOS cascode, and the NMOS master and sink are four self-cascoded pairs with low-threshold upper devices (doc/failures.rst, the three bias entries). The bias rows run with 10 samples at every corner. In ``signoff sim`` of the bias bench at the four corners with 10 samples, during design on the cells of commit 75d0422, the worst outputs were -0.92% (ss_cold, sample 3, ID2) and +0.36% (ff_hot, sample 7, ID3), and at the six crossings with two samples -0.78% and +0.18%, against 2%. The ota1, dac_rz, loop2 and comparator benches feed their blocks from bench sources, so their figures do not depend on this cell.
+Each PMOS mirror branch of the bias block is now as many w = 1, l = 20 um units of 142.9 nA as its ratio (70 for the diode and IB1, 35 for IB2 and IB3, 5 for ID2 and 12 for ID3), written as one kit device with m and mult both set to the unit count. The kit's mismatch term divides by sqrt(l w mult), so mult gives each branch the mismatch of its whole area, which m alone leaves at one unit's sigma. Each output has a low-voltage PMOS cascode, and the NMOS master and sink are four self-cascoded pairs with low-threshold upper devices (doc/failures.rst, the bias entries). The bias rows run with 10 samples at every corner. In ``signoff sim`` of the bias bench on the cell of this entry's commit, the worst outputs over the four corners and 10 samples were -1.03% (ss_cold, sample 2) and +0.34%, and at the six crossings with two samples -1.03% (ss_cold, sample 2), against 2%. The ota1, dac_rz, loop2 and comparator benches feed their blocks from bench sources, so their figures do not depend on this cell.

@@ -402,4 +402,9 @@ Standard-threshold upper devices in the NMOS self-cascodes left the lower device
 Mirror mismatch that did not fall with width
 --------------------------------------------
 
-In strong inversion at a fixed current, a mirror's current mismatch falls with its length, not with its area, so wider PMOS units did not help. Each unit is now its own w = 1, l = 20 um device (0.87% a unit), and the 10-sample bench gives 0.24 to 0.28% sigma on ID2 and a worst output of -0.92% (ss_cold, sample 3). The unit cannot grow longer or narrower without the sink being checked again, because pref sits at 0.39 V at ss_cold.
+In strong inversion at a fixed current, a mirror's current mismatch falls with its length, not with its area, so wider PMOS units did not help. The unit is now w = 1, l = 20 um (0.87% a unit). The unit cannot grow longer or narrower without the sink being checked again, because pref sits at 0.39 V at ss_cold.
+
+Bias units that doubled the modulator's CPU time
+------------------------------------------------
+
+The first bias cell with its own mismatch drew every one of its 227 PMOS units as a separate instance, in groups of five under a subcircuit of our own. Its 10-sample rows were met (-0.92% at ss_cold), but the whole-modulator runs of the CI run of commit 3d87d79 took about 11.4 CPU minutes in place of 6.6, and CI took 2105 s. The first 3 us of the dc deck at tt took 227 s with those units, 106 s with one device a branch and 116 s with the earlier m-only cell, three runs at a time on this machine (scratch copies of that run's deck). The kit's mismatch term divides by sqrt(l w mult), so each branch is now one device with m and mult both set to its unit count, which draws the mismatch of the branch's whole area in one device. Over the same 10 samples the worst output was then -1.03% (ss_cold, sample 2), with an ID2 sigma of 0.37%, as the unit sigma over sqrt(5) predicts.

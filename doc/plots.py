@@ -65,8 +65,12 @@ def density_plot(spec, out):
             points.append((values["input_na"], values["density"], path.name))
     if not points:
         raise PlotError(f"no dc runs under {spec / 'dc'}")
+    colours = {}
     for current, density, name in points:
-        axis.plot(current, density, "o", label=f"transistors, {name}")
+        where = name.split("_iin_na_")[0]
+        first = where not in colours
+        colours.setdefault(where, f"C{len(colours)}")
+        axis.plot(current, density, "o", color=colours[where], label=f"transistors, {where}" if first else None)
     axis.set_xlabel("DC input current (nA)")
     axis.set_ylabel("ones density")
     axis.grid(True, alpha=0.3)
