@@ -39,3 +39,29 @@ def test_garbled_supply_fails(tmp_path):
     (tmp_path / "supply.txt").write_text("0 1 2\n1 nan 3\n")
     with pytest.raises(BenchError, match="garbled"):
         dc.supply_figures(SimpleNamespace(folder=tmp_path, vdd=1.8), 0, 1)
+
+
+def write_states(folder, v1, v2, v3):
+    time = np.linspace(0, 1e-6, 1001)
+    np.savetxt(folder / "states.txt", np.column_stack([time, v1(time), v2(time), v3(time), np.full_like(time, 0.9)]))
+
+
+def test_state_ranges_keep_to_the_window(tmp_path):
+    # V3 ramps from 0.5 to 1.5 V over 1 us, so the window from 0.2 to 0.6 us sees 0.7 to 1.1 V, to one 1 ns point
+    write_states(tmp_path, lambda t: 0.9 + 0 * t, lambda t: 0.8 + 0.1e6 * t, lambda t: 0.5 + 1e6 * t)
+    ranges = dc.state_ranges(SimpleNamespace(folder=tmp_path), 0.2e-6, 0.6e-6)
+    assert ranges["v3"] == pytest.approx((0.7, 1.1), abs=2e-3)
+    assert ranges["v2"] == pytest.approx((0.82, 0.86), abs=2e-4)
+    assert ranges["v1"] == pytest.approx((0.9, 0.9))
+
+
+def test_state_ranges_fail_on_garbled_file(tmp_path):
+    (tmp_path / "states.txt").write_text("0 0.9 0.9\n1e-9 0.9 0.9\n")
+    with pytest.raises(BenchError):
+        dc.state_ranges(SimpleNamespace(folder=tmp_path), 0, 1e-9)
+
+
+def test_state_ranges_fail_outside_the_record(tmp_path):
+    write_states(tmp_path, lambda t: 0.9 + 0 * t, lambda t: 0.9 + 0 * t, lambda t: 0.9 + 0 * t)
+    with pytest.raises(BenchError, match="too few points"):
+        dc.state_ranges(SimpleNamespace(folder=tmp_path), 2e-6, 3e-6)
