@@ -83,7 +83,7 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit f5
 
 The tester's procedure picked code 13 at tt, 2 at both ss corners and 27 at ff_hot, and 2, 13, 14, 26 or 27 for the 40 mismatch samples. Four readings (13.2 ms of test time) settled 39 of the 40 parts and one took six (19.7 ms). The model's SNDR at -6 dBFS was 70.9, 70.6, 69.1 and 70.9 dB at tt, ss_cold, ss_hot and ff_hot, and 77.8 to 84.6 dB with its noise off. The first-integrator loop with a 10 pF electrode, printed on the extracted core, had a unity gain of 13.5 to 18.5 MHz and a phase margin of at least 72.1 deg. I_FS at ten codes strayed at most 0.19% from the tester's step law through code 31 (tt, code 0). The loop1 bench also prints the reset-mode margin, at least 61.3 deg at every corner. The figures of the design failures and the crossings name their own runs.
 
-The open items, which CI prints, are in signoff/pending. The datasheet is doc/datasheet.rst, the design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
+`signoff run --release` on both configurations, in the same clean clone with signoff/pending as it stands now (only the project's ci_time item), ended SIGNOFF PASS for zanscr (30 rows, 3 faults, 2068 s) and for zanscr_core. The open items, which CI prints, are in signoff/pending. The datasheet is doc/datasheet.rst, the design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
 
 ## Drawn core
 
