@@ -51,8 +51,8 @@ MODEL_SOURCES := model/zanscr_model.sv model/zanscr_model_tb.sv
 
 model: $(MODEL)
 
-# Each build has its own folder and ends in a rename, because make test builds the model from the
-# pytest and signoff steps at once.
+# Each build has its own folder and ends in a rename, so that two makes building it at once never
+# leave a half-written binary.
 $(MODEL): $(MODEL_SOURCES)
 	@mkdir -p build/model
 	@work=$$(mktemp -d build/model/build.XXXXXX) && \
