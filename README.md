@@ -145,7 +145,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which runs `make setup` and then `make test` under /usr/bin/time. The design machines carry ngspice, Magic, netgen, KLayout, Yosys, OpenROAD with its flow under FLOW_HOME, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so set-up checks for them and stops if one is missing.
 
-The CI run of commit f54b281, from a clean clone with an empty HOME, took 1724 s (28.7 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it), within the 30 minutes that CI aims at, and 178 CPU minutes (10,538 s user and 166 s system, from /usr/bin/time around `make test`). The nine whole-modulator runs (dc at four corners, dc_range at four points and overload) hold most of it, and the first four took 10 to 11 minutes each. On two cores of this machine the same work needs at least 89 minutes. On the project's slower machine (an AMD EPYC of family 23 at 2.0 GHz), where a whole-modulator run took about 2.6 times as long as here, it would need about 460 CPU minutes, over 3.8 hours on two cores, which is past what CI may take. This stands open in signoff/pending as ci_time, with the cuts made so far in doc/failures.rst (CI over 30 minutes, Whole-modulator step, Bias units that doubled the modulator's CPU time).
+The CI run of commit f54b281, from a clean clone with an empty HOME, took 1724 s (28.7 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it), within the 30 minutes that CI aims at, and 178 CPU minutes (10,538 s user and 166 s system, from /usr/bin/time around `make test`). The nine whole-modulator runs (dc at four corners, dc_range at four points and overload) hold most of it, and the first four took 10 to 11 minutes each. On two cores of this machine the same work needs at least 89 minutes. On the project's slower machine (an AMD EPYC of family 23 at 2.0 GHz), where a whole-modulator run took about 2.6 times as long as here, it would need about 460 CPU minutes, over 3.8 hours on two cores, which is past what CI may take. The CI run of commit 890784c, with the same benches and cells, gave every row the same figure to the printed digit, both SIGNOFF PASS, 157 tests passed, in 1658 s wall and 175 CPU minutes. This stands open in signoff/pending as ci_time, with the cuts made so far in doc/failures.rst (CI over 30 minutes, Whole-modulator step, Bias units that doubled the modulator's CPU time).
 
 `make`, run as a new user would in a clean clone of commit 5709249 with an empty HOME, set up what it needs, built the layout and the model, and printed the dc bench's rows (density error -0.00141, power 1.0067 mW, model difference +0.00391) and the model's (SNDR 70.91 dB, DR 76.73 dB) at tt, with exit status 0. It took 20 minutes, beside a whole `signoff run` on the same 8 cores.
 
