@@ -2,7 +2,6 @@
 from spice import PERIOD, BenchError, includes, run, supplies, trim_sources
 
 NOMINAL_CODE = 15               # untrimmed part
-TARGET = 750e-9
 TRIM_TEMP = 27                  # the tester's conditions
 TRIM_VDD = 1.8
 CYCLES = 3                      # D alternates; the first clock after the operating point is 0.26% off, the next two settle

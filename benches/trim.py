@@ -3,8 +3,9 @@
 on the transistors at the corner's own conditions."""
 import sys
 
-from charge import NOMINAL_CODE, TARGET, TESTER_DECK, charge_per_clock, full_scale, offset
+from charge import NOMINAL_CODE, TESTER_DECK, charge_per_clock, full_scale, offset
 from spice import BenchError, corner
+from tester.trim import TARGET
 from tester_part import tester_code
 
 

@@ -94,7 +94,7 @@ def trim(read, target=TARGET):
     # FIRST CODE FROM THE TOP
     top = measure(TOP_CODE)
     first = code_for(top, TOP_CODE, target)
-    result.first_code = result.code = first
+    result.first_code = first
 
     # VERIFICATION
     # The step law from the verified reading predicts the neighbours, and the nearer one is taken.
