@@ -12,7 +12,7 @@ xnsh pref IBIAS ns VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 a
 * CASCODE BIAS
 xnbl nb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
 xnbh pcas IBIAS nb VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.31 uA/um, twice the units' density, so pcas sits below pref
 
 * PMOS MIRROR, UNIT 142.9 nA
 * Each branch is as many w=1 l=20 units as its ratio. mult gives the kit's mismatch term the unit
@@ -21,7 +21,7 @@ xpb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 
 * The unit's Vsg leaves pref at 0.39 V at ss_cold, with 0.17 V across the sink's upper devices,
 * so a longer or narrower unit needs the sink checked again.
 xmd sd pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
-xcd pref pcas sd VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd pref pcas sd VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short cascode, one a unit, for a small Vsg
 
 xmib1 sib1 pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
 xcib1 IB1 pcas sib1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58
