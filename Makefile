@@ -47,7 +47,7 @@ layout-png: layout
 
 # the real-number model, one binary for every corner
 MODEL := build/model/zanscr_model
-MODEL_SOURCES := model/zanscr_model.sv model/zanscr_model_tb.sv
+MODEL_SOURCES := model/zanscr_model.sv model/zanscr_model_tb.sv rtl/zanscr_counter.sv
 
 model: $(MODEL)
 

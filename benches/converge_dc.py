@@ -2,7 +2,7 @@
 """Convergence of the whole-modulator deck at one corner: the dc bench's run with its step halved and quartered."""
 import sys
 
-from dc import INPUT, SETTLE, TRAN_STEP, WINDOW, modulator_deck, state_ranges
+from dc import INPUT, MAX_STEP, SETTLE, WINDOW, modulator_deck, state_ranges
 from density import DensityError, ones_density, read_waveform
 from spice import PERIOD, BenchError, corner, run
 from tester_part import tester_code
@@ -14,9 +14,9 @@ def main():
     print(f"code = {code}")
     densities = {}
     for factor in (1, 0.5, 0.25):
-        step = TRAN_STEP * factor
+        step = MAX_STEP * factor
         label = f"step{step * 1e12:.0f}ps"
-        release, deck = modulator_deck(where, INPUT, SETTLE + WINDOW, code, tran_step=step)
+        release, deck = modulator_deck(where, INPUT, SETTLE + WINDOW, code, max_step=step)
         _, _, seconds = run(where, f"modulator_{label}", deck)
         time, clk, dout = read_waveform(where.folder / "modulator.txt")
         density, bits = ones_density(time, clk, dout, where.vdd, release, SETTLE, WINDOW)

@@ -19,11 +19,12 @@ RESET_CYCLES = 5
 SETTLE = 32
 WINDOW = 256
 RELEASE = PERIOD / 4 + RESET_CYCLES * PERIOD + 10e-9     # RST falls here
-TRAN_STEP = 0.2e-9      # make convergence halves it twice
+TRAN_STEP = 0.2e-9      # print step
+MAX_STEP = 0.5e-9       # make convergence halves it twice
 
 
 # WHOLE MODULATOR
-def modulator_deck(where, current, cycles, code, step=None, tran_step=TRAN_STEP):
+def modulator_deck(where, current, cycles, code, step=None, max_step=MAX_STEP):
     """step = (start, stop, current) adds a pulse of input current (the overload bench)."""
     vdd = where.vdd
     release = RELEASE
@@ -45,14 +46,17 @@ rel iin cell 10meg
 vcell cell 0 0.9
 xdut vdd 0 iin vref ibias clk rst trim0 trim1 trim2 trim3 trim4 dout zanscr
 cdout dout 0 10f
-* KLU solves the same equations as ngspice's default Sparse 1.3, in less time
-.options method=gear klu
-.tran {tran_step:g} {stop:g}
+* KLU solves the same equations as ngspice's default Sparse 1.3, in less time. The trapezoidal method,
+* damped a little by xmu, takes half the CPU time of gear for the same bits (make convergence).
+.options method=trap xmu=0.4 klu
+.tran {TRAN_STEP:g} {stop:g} 0 {max_step:g}
 .control
 set wr_singlescale
 set numdgt=12
 save v(clk) v(dout) i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx) v(xdut.v1) v(xdut.v2) v(xdut.v3)
 run
+* where the time went: time points, iterations, device load and matrix solve, in modulator.log
+rusage all
 wrdata modulator.txt v(clk) v(dout)
 wrdata supply.txt i(vdd) i(vref) v(iin) v(xdut.vcmb) v(xdut.vcmx)
 wrdata states.txt v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.vcmb)

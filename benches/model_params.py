@@ -318,6 +318,14 @@ def blocks(where, vdd=None, temp=None):
 
     _, values, _ = run(where, "params_noise", with_includes(where, "noise.sp", vdd, temp), ("in_ota_pa",))
     parameters["noise_density"] = values["in_ota_pa"] * 1e-12 / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
+
+    _, values, _ = run(where, "params_comparator_noise", with_includes(where, "comparator_noise.sp", vdd, temp),
+                       ("comparator_noise_uv",))
+    parameters["comparator_noise"] = values["comparator_noise_uv"] * 1e-6
+    _, values, _ = run(where, "params_int_noise", with_includes(where, "int_noise.sp", vdd, temp),
+                       ("int2_density_fa", "int3_density_fa"))
+    parameters["int2_noise_density"] = values["int2_density_fa"] * 1e-15
+    parameters["int3_noise_density"] = values["int3_density_fa"] * 1e-15
     return parameters
 
 
@@ -346,6 +354,9 @@ def check(parameters):
             raise BenchError(f"the measured {name} is {value}")
     for name in ("c_i", "c_iin", "c2", "c3", "r2", "r3", "c_r", "ota1_ugb_hz", "dac2_inject", "dac2_pull",
                  "dac3_inject", "dac3_pull", "noise_density"):
+        if parameters[name] <= 0:
+            raise BenchError(f"the measured {name} is {parameters[name]:.4g}, not positive")
+    for name in ("comparator_noise", "int2_noise_density", "int3_noise_density"):
         if parameters[name] <= 0:
             raise BenchError(f"the measured {name} is {parameters[name]:.4g}, not positive")
     for stage in (1, 2, 3):

@@ -1,5 +1,6 @@
 """Runs of the real-number model: its parameter file, and the bit stream for a given input."""
 import math
+import os
 import re
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spice import PERIOD, ROOT, BenchError
+from spice import PERIOD, ROOT, BenchError, cpu_record
 from tester.trim import CODES, ladder
 
 sys.path.insert(0, str(ROOT / "design"))
@@ -15,6 +16,7 @@ import loop  # noqa: E402
 
 MODEL_BINARY = ROOT / "build" / "model" / "zanscr_model"
 EXTREME = re.compile(r"^(v[123]_(?:min|max)) = ([-+0-9.eE]+)$", re.M)
+READING = re.compile(r"^(done|count) = (\S+)$", re.M)
 
 # BIAS DESIGN VALUES
 DAC2_CURRENT = 0.714e-6          # ID2 of the bias cell
@@ -68,6 +70,9 @@ def design_parameters():
         "dac3_pull": DAC3_CURRENT,
         "comparator_offset": 0.0,
         "noise_density": 21e-12 / math.sqrt(loop.BAND[1] - loop.BAND[0]),
+        "comparator_noise": 0.65e-3,
+        "int2_noise_density": 260e-15,
+        "int3_noise_density": 250e-15,
     }
     for code in CODES:
         charge = loop.I_FS * PERIOD * ladder(code)
@@ -114,7 +119,8 @@ def check_binary():
 
 def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, seed=1, sine=None, label="model"):
     """`clocks` bits after `settle` clocks from reset, as 0/1 ints. The V1 to V3 extremes of the run
-    are in run_model.extremes afterwards."""
+    are in run_model.extremes afterwards, and zanscr_counter's DONE and COUNT, started on the first of
+    the same bits and read one clock after them as the tester does, as printed, in run_model.reading."""
     check_binary()
     for name in (f"q_one_{code}", f"q_zero_{code}"):
         if name not in parameters:
@@ -130,7 +136,11 @@ def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, 
                f"+clocks={clocks}", f"+settle={settle}", f"+current={current:.12g}",
                f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+noise={int(bool(noise))}",
                f"+seed={seed}"]
+    before = os.times()
     done = subprocess.run(command, capture_output=True, text=True)
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_record(folder, label, seconds)
     (folder / f"{label}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode:
         message = (done.stdout + done.stderr).strip().splitlines()
@@ -139,6 +149,10 @@ def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, 
     if len(extremes) != 6:
         raise BenchError(f"the model printed no state extremes; see {folder / (label + '.log')}")
     run_model.extremes = extremes
+    reading = dict(READING.findall(done.stdout))
+    if len(reading) != 2:
+        raise BenchError(f"the model printed no counter reading; see {folder / (label + '.log')}")
+    run_model.reading = reading
     try:
         bits = np.array([int(line) for line in bits_file.read_text().split()])
     except (OSError, ValueError) as error:
@@ -149,3 +163,4 @@ def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, 
 
 
 run_model.extremes = {}
+run_model.reading = {}

@@ -47,11 +47,16 @@ def run(where, name, text, expect=()):
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
     deck.write_text(text)
+    # One thread a run, as signoff gives its own decks: the benches run side by side on every core,
+    # and ngspice's default of two threads took 1.7 times the CPU time of one for the same
+    # whole-modulator run, with the same result.
+    (where.folder / ".spiceinit").write_text("set num_threads=1\n")
     before = os.times()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where.folder, capture_output=True, text=True)
     after = os.times()
     log.write_text(done.stdout + done.stderr)
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_record(where.folder, name, seconds)
     if done.returncode:
         raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
     for line in (done.stdout + done.stderr).splitlines():
@@ -62,6 +67,12 @@ def run(where, name, text, expect=()):
     if missing:
         raise BenchError(f"{deck.name}: no value for {', '.join(missing)}; see {log}")
     return done.stdout, values, seconds
+
+
+def cpu_record(folder, name, seconds):
+    """One line a simulation in the run folder's cpu_seconds.txt, to show where a bench's time goes."""
+    with open(Path(folder) / "cpu_seconds.txt", "a") as record:
+        record.write(f"{name} {seconds:.2f}\n")
 
 
 def trim_sources(code, vdd):

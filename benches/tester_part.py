@@ -10,9 +10,9 @@ SEED = 1
 
 
 class ModelPart:
-    """read(current, code) gives the count that zanscr_counter reads over one window of the model's
-    stream, which the counter bench compares with the model's own ones. The code's charges are
-    measured on the tester's charge deck the first time the code is set."""
+    """read(current, code) gives zanscr_counter's DONE and COUNT one clock after a window of 65,536
+    clocks (a START with WINDOW = 65,535 after the settle), on the model's stream. The code's charges
+    are measured on the tester's charge deck the first time the code is set."""
 
     def __init__(self, where):
         self.where = where
@@ -24,9 +24,11 @@ class ModelPart:
             add_charges(self.where, self.parameters, [code], TRIM_VDD, TRIM_TEMP, TESTER_DECK)
             self.codes.add(code)
         label = f"tester_{code}_{'plus' if current > 0 else 'minus'}"
-        bits = run_model(self.where.folder, self.parameters, current, code, WINDOW, settle=SETTLE, noise=True,
-                         seed=SEED, label=label)
-        return Reading(code, current, int(bits.sum()), len(bits))
+        run_model(self.where.folder, self.parameters, current, code, WINDOW, settle=SETTLE, noise=True, seed=SEED,
+                  label=label)
+        done, count = (run_model.reading[name] for name in ("done", "count"))
+        done = {"1": True, "0": False}.get(done, done)
+        return Reading(code, current, int(count) if count.isdigit() else count, WINDOW, done)
 
 
 def tester_code(where):

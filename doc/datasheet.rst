@@ -120,7 +120,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high), ss_hot (s
 Trim procedure
 --------------
 
-The tester trims full scale once, at 27 C and 1.8 V (tester/trim.py). It sets code 31, where +-375 nA is at most 0.52 of full scale on every part, and reads the counter over 65,536 clocks after a 256-clock settle at +375 nA and again at -375 nA. I_FS = 375 nA/(d+ - d-), in which the offset cancels. The code then follows from the ladder's step law (V_FS moves by 0.978% of its centre value a code), the tester reads I_FS again at that code, and it moves one code where the step law from that reading puts a neighbour nearer to 750 nA. A reading that is missing, garbled, saturated or of the wrong sign stops the procedure with an error, as does a part that needs a code outside 0 to 31. Each reading takes 3.29 ms, so a part takes four or six readings, 13.2 or 19.7 ms. The code is held over temperature and supply.
+The tester trims full scale once, at 27 C and 1.8 V (tester/trim.py). It sets code 31, where +-375 nA is at most 0.52 of full scale on every part, and at +375 nA and again at -375 nA gives the counter a START with WINDOW = 65,535 after a 256-clock settle and reads COUNT once DONE is high. I_FS = 375 nA/(d+ - d-), in which the offset cancels. The code then follows from the ladder's step law (V_FS moves by 0.978% of its centre value a code), the tester reads I_FS again at that code, and it moves one code where the step law from that reading puts a neighbour nearer to 750 nA. A reading with DONE low or COUNT unknown, or one that is missing, garbled, saturated or of the wrong sign, stops the procedure with an error, as does a part that needs a code outside 0 to 31. Each reading takes 3.29 ms, so a part takes four or six readings, 13.2 or 19.7 ms. The code is held over temperature and supply.
 
 Performance
 -----------

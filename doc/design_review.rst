@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2), and a review of the drawn core and of the model and logic plan added R4-1 to R4-8. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations, except those of R4-1 to R4-3, which came from runs of the project's own decks.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2), a review of the drawn core and of the model and logic plan added R4-1 to R4-8, a review of the model, counter, tester and datasheet added R5-1, R5-7 and R5-8, and a review of the high-range plan added R5-2 to R5-6. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations, except those of R4-1 to R4-3, R5-1, R5-8 and the measured parts of R5-2 and R5-3, which came from runs of the project's own decks.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - A short deck measures C_I, C2, C3, R2, R3 and C_R with the kit's devices at the corner, and the model bench and the dc bench use them.
      - sndr at every corner, model_agreement at every corner
+   * - R5-1
+     - On the slower machine kind CI took 55 minutes and 350 CPU minutes (178 on the faster kind), most of it in the nine whole-modulator runs (0.70 to 0.74 us simulated a CPU minute) and the 40 trim runs. The whole-modulator deck's largest step was its 0.2 ns print step.
+     - medium
+     - The whole-modulator deck runs the trapezoidal method damped by xmu = 0.4 with a largest step of 0.5 ns, and every ngspice run of the command benches runs on one thread, as signoff's own decks do. Side by side on this machine the tt dc deck took 202 s of CPU against 638 s as it was (design failures, "Whole-modulator run cost"), where a trim run's 77 s are also broken down. CI's wall and CPU minutes are in the README with the CPU kind.
+     - ``make convergence`` (the step halved and quartered at tt and ss_cold), every row rerun in CI, and ci_time in signoff/pending
+   * - R5-7
+     - The tester's reading was the model's bit sum, not zanscr_counter's COUNT, so the trim never passed through the counter.
+     - low
+     - zanscr_counter is built into the model's Verilator binary. Each model run starts it with START at the first bit of the record and WINDOW the record's length less one, and prints DONE and COUNT one clock after the window. The tester's part reads those (a START with WINDOW = 65,535 after the settle), and the procedure stops with an error on DONE low or an unknown COUNT. The model's own count of ones is the counter bench's reference alone.
+     - tests/test_tester_trim.py (DONE low, unknown COUNT), tests/test_model.py (COUNT equals the bits written for windows of 1, 2, 7 and 65,536), ifs_trimmed
+   * - R5-8
+     - The model showed idle tones in the band near zero net input (-79 to -80 dBFS at 80 kHz for -1.5 nA at tt), which no row ran, and it carried neither the comparator's noise nor that of integrators 2 and 3.
+     - medium
+     - The model carries the comparator's input-referred noise, drawn at each decision, and white currents into VG2 and VG3, each measured at the corner by a .noise bench of its block (README, "Model"). The idle bench prints the largest in-band bin over its local floor for DC net inputs of -3 to +3 nA in 0.25 nA steps, the part's offset taken out, 2^16 clocks each with noise on, at every corner. The row idle_spur is not met: the tone moves with the input at about 26.7 kHz a nA and is largest at +-3 nA near 80 kHz. It stands in signoff/pending with its figures, and the circuit fix (a dither at the quantizer, or a change of the NTF) comes with the next circuit work.
+     - idle_spur (pending), tests/test_idle.py, and the noise tests in tests/test_model.py
+   * - R5-2 to R5-6
+     - Faults of the high-range plan: the ladder's droop and drift under 15 uA (R5-2), OTA1's phase margin with C_I,HR (R5-3), R_R,HR's settling and a charge deck that hid it (R5-4), the area of C_I,HR (R5-5) and C_I,HR's charge across a change of range (R5-6).
+     - high to medium
+     - Open, to be handled with the high range, which is not built yet.
+     - not built
 
 VCMB under the return-to-zero DACs (R3-4)
 -----------------------------------------

@@ -337,6 +337,106 @@ The whole-modulator deck of the dc, dc_range, overload and v3_headroom rows ran 
 
 Against the 0.1 ns run, 153 of the 256 bits differed at 0.05 ns at both corners, and 151 (tt) and 24 (ss_cold) at 0.2 ns. The bit sequence of a sigma-delta loop parts from any small change of its state, so the count is the figure to judge, and it moved by at most one bit of the 256 (0.0039) between any two steps, at both corners. One bit is the resolution of a 256-cycle density, so no step can show a move smaller than that, and the density rows keep a margin of at least four bits. V1 to V3 moved by at most 7 mV, against a V3 headroom of about 180 mV at tt (v3_headroom). We set the cap to 0.2 ns, which took 6.6 CPU minutes a run in place of 9.6 on this machine. ``make convergence`` now runs 0.2, 0.1 and 0.05 ns, the deck's own step halved twice.
 
+Whole-modulator run cost
+------------------------
+
+In the CI run of commit c9e837e the nine whole-modulator runs and the 40 trim runs held most of CI's 178 CPU minutes. ngspice's ``rusage all`` after the tt dc deck showed where a run's time went: 100,156 accepted and 14,586 rejected time points, 388,603 iterations, and of the analysis time 65 to 72% in device load, 16 to 19% in matrix factoring and 5% in solving. Gear with the 0.2 ns print step as its largest step took many more points than the circuit needs between clock edges. The command benches' own ngspice runs also ran on ngspice's default of two threads, which shortens device load but costs more CPU, while signoff's deck benches run on one.
+
+Four copies of the tt dc deck of commit c9e837e's cells (code 13, +300 nA), run side by side on 8 cores of an AMD EPYC of family 25 on 2026-12-23 with nothing else running, gave these figures (``/usr/bin/time`` around each ngspice run, and its ``rusage``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+     - Wall s
+     - Accepted and rejected points
+     - Iterations
+     - Density
+   * - gear, largest step 0.2 ns, two threads (the deck of c9e837e)
+     - 638
+     - 322
+     - 100,156 and 14,586
+     - 388,603
+     - 0.69922
+   * - the same on one thread
+     - 376
+     - 378
+     - 100,156 and 14,586
+     - 388,603
+     - 0.69922
+   * - trapezoidal, xmu = 0.4, largest step 0.5 ns, two threads
+     - 352
+     - 178
+     - 42,471 and 6,907
+     - 206,573
+     - 0.70312
+   * - the same on one thread (the deck now)
+     - 202
+     - 203
+     - 42,471 and 6,907
+     - 206,573
+     - 0.70312
+
+The deck now takes 32% of the CPU time of the deck of c9e837e, and 63% of its wall time, with the same bits on one thread as on two. Its density is one bit of 256 above gear's (the target is 0.70062), and V1 to V3 moved by at most 8 mV. An earlier scratch run of the same four ways under heavy load (sixteen runnable processes on 8 cores) gave 933, 624, 589 (largest step 1 ns) and 509 s (with reltol = 2e-3), which is why only side-by-side runs are compared. Every command bench's ngspice run now has a .spiceinit of one thread in its run folder (benches/spice.py). A trim run at tt (one sample) then took 77 s of CPU: 12.5 s of block parameters for the tester's model at 27 C, 22.3 s of tester charge decks at codes 31 and 13, 5.2 s of model readings, 27.2 s of the judged charge deck at the held code, which dac_offset needs at reltol 1e-5, and 10.1 s of the untrimmed deck that ifs_untrimmed prints; every part feeds a row, so none was cut. Each bench's run folder keeps a cpu_seconds.txt with the CPU time of each simulation.
+
+``make convergence`` then ran the new deck with its largest step halved and quartered (``signoff sim studies/crossings.toml converge_dc`` at tt and ss_cold on 2026-12-23, cells of commit c9e837e, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Density
+     - V1 range (V)
+     - V2 range (V)
+     - V3 range (V)
+     - CPU minutes
+   * - tt, code 13
+     - 0.5 ns
+     - 0.70312
+     - 0.8187 to 0.8659
+     - 0.9554 to 1.1148
+     - 0.6227 to 1.0308
+     - 3.29
+   * - tt
+     - 0.25 ns
+     - 0.70312
+     - 0.8180 to 0.8651
+     - 0.9578 to 1.1148
+     - 0.6181 to 1.0191
+     - 4.31
+   * - tt
+     - 0.125 ns
+     - 0.70312
+     - 0.8170 to 0.8658
+     - 0.9550 to 1.1196
+     - 0.6104 to 1.0247
+     - 5.66
+   * - ss_cold, code 2
+     - 0.5 ns
+     - 0.70312
+     - 0.8187 to 0.8611
+     - 0.9764 to 1.1257
+     - 0.6370 to 1.0163
+     - 3.70
+   * - ss_cold
+     - 0.25 ns
+     - 0.70312
+     - 0.8200 to 0.8599
+     - 0.9806 to 1.1187
+     - 0.6457 to 1.0045
+     - 4.25
+   * - ss_cold
+     - 0.125 ns
+     - 0.69922
+     - 0.8218 to 0.8617
+     - 0.9773 to 1.1135
+     - 0.6537 to 1.0039
+     - 5.77
+
+The density moved by at most one bit of 256 between any two steps, as in the gear runs above, and V1 to V3 by at most 17 mV (V3's low end at ss_cold), against a V3 headroom of over 100 mV at every corner (v3_headroom). The three tt runs gave the same density; 152 bits of 256 changed on halving, as any small change of a sigma-delta loop's state does. We kept 0.5 ns. Every row was then rerun in CI (README, "Results").
+
 Comparator offset missed by the clock-generator bench
 -----------------------------------------------------
 

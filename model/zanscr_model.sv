@@ -29,6 +29,7 @@ module zanscr_model (
   real gain3_db, gain3_low_db, gain3_high_db, v3_low, v3_high, v3_low_20db, v3_high_20db;
   real dac2_inject, dac2_pull, dac3_inject, dac3_pull;
   real offset, tau, sigma_charge, sigma_current;
+  real sigma_decision, sigma_vg2, sigma_vg3;
   real q_one, q_zero;
   int code_read;                 // the code whose charges are loaded, -1 for none
   logic noise_on;
@@ -97,6 +98,11 @@ module zanscr_model (
     sigma_charge = $sqrt(2.0 * BOLTZMANN * (parameter_("temp") + 273.15) * parameter_("c_r"));
     sigma_current = parameter_("noise_density") / $sqrt(2.0 * period);
 
+    // the comparator's noise as an offset drawn at each decision, and white currents into VG2 and VG3
+    sigma_decision = parameter_("comparator_noise");
+    sigma_vg2 = parameter_("int2_noise_density") / $sqrt(2.0 * period);
+    sigma_vg3 = parameter_("int3_noise_density") / $sqrt(2.0 * period);
+
     for (int k = 0; k < STEPS / 2; k++)
       share[k] = ($exp(-k * period / STEPS / tau) - $exp(-(k + 1) * period / STEPS / tau))
                  / (1.0 - $exp(-period / 2.0 / tau));
@@ -119,8 +125,11 @@ module zanscr_model (
     return (real'(z >> 11) + 0.5) * (2.0 ** -53);
   endfunction
 
+  // The two draws are separate statements, because C++ leaves the order of a product's operands open.
   function automatic real gaussian();
-    return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(2.0 * 3.141592653589793 * uniform());
   endfunction
 
   // OTA-RC STAGES
@@ -226,7 +235,7 @@ module zanscr_model (
   // ONE CLOCK
   always @(posedge clk) begin
     logic bit_;
-    real dt, charge, i_source, i_dac1, i_dac2, i_dac3;
+    real dt, charge, i_source, i_dac1, i_dac2, i_dac3, threshold, i_vg2, i_vg3;
 
     if (int'(trim) != code_read) begin
       q_one = parameter_($sformatf("q_one_%0d", trim));
@@ -235,7 +244,9 @@ module zanscr_model (
     end
 
     // quantizer decides at the rising edge
-    bit_ = v3 < vcm + offset;
+    threshold = vcm + offset;
+    if (noise_on) threshold += sigma_decision * gaussian();
+    bit_ = v3 < threshold;
     dout <= bit_;
 
     if (rst) begin
@@ -257,9 +268,13 @@ module zanscr_model (
       dt = period / STEPS;
       charge = bit_ ? q_one : q_zero;
       i_source = iin;
+      i_vg2 = 0.0;
+      i_vg3 = 0.0;
       if (noise_on) begin
         charge += sigma_charge * gaussian();
         i_source += sigma_current * gaussian();
+        i_vg2 = sigma_vg2 * gaussian();
+        i_vg3 = sigma_vg3 * gaussian();
       end
 
       // phi1, then phi2 with every DAC: DAC1 takes its charge as an R_R C_R pulse from the first
@@ -274,7 +289,7 @@ module zanscr_model (
           i_dac2 = bit_ ? dac2_inject : -dac2_pull;
           i_dac3 = bit_ ? -dac3_pull : dac3_inject;
         end
-        advance(dt, i_source, i_dac1, i_dac2, i_dac3);
+        advance(dt, i_source, i_dac1, i_dac2 + i_vg2, i_dac3 + i_vg3);
       end
     end
   end

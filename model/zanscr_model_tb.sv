@@ -1,4 +1,5 @@
-// Drives the zanscr model with a DC current and an optional sine, and writes its bit stream.
+// Drives the zanscr model with a DC current and an optional sine, writes its bit stream, and reads it
+// through the ones counter as the tester does.
 module zanscr_model_tb;
 
   logic clk = 1'b0;
@@ -7,8 +8,14 @@ module zanscr_model_tb;
   real iin;
   logic dout;
   real v1, v2, v3;
+  logic start = 1'b0;
+  logic [15:0] window;
+  logic [16:0] count;
+  logic done;
 
   zanscr_model dut (.clk, .rst, .trim, .iin, .dout, .v1, .v2, .v3);
+  zanscr_counter counter (.CLK(clk), .RST(rst), .START(start), .WINDOW(window), .DOUT(dout), .COUNT(count),
+                          .DONE(done));
 
   initial begin
     string bits_path;
@@ -25,6 +32,8 @@ module zanscr_model_tb;
     if (code < 0 || code > 31) $fatal(1, "zanscr_model_tb: code %0d is outside 0 to 31", code);
     if (clocks < 1 || settle < 0) $fatal(1, "zanscr_model_tb: %0d clocks after %0d", clocks, settle);
     trim = code[4:0];
+    if (clocks > 65536) $fatal(1, "zanscr_model_tb: the counter's window holds at most 65536 clocks, not %0d", clocks);
+    window = 16'(clocks - 1);
     fd = $fopen(bits_path, "w");
     if (fd == 0) $fatal(1, "zanscr_model_tb: cannot write %s", bits_path);
 
@@ -34,13 +43,20 @@ module zanscr_model_tb;
     #25 clk = 1'b0;
     rst = 1'b0;
 
-    for (int n = 0; n < settle + clocks; n++) begin
+    // START is taken at the rising edge that makes bit `settle`, so the counter's window is exactly
+    // the bits written to the file; one clock more raises DONE.
+    for (int n = 0; n <= settle + clocks; n++) begin
       iin = current + amplitude * $sin(2.0 * 3.141592653589793 * frequency * (n + 0.5) * dut.period);
+      start = n == settle;
       #25 clk = 1'b1;
       #25 clk = 1'b0;
-      if (n >= settle) $fwrite(fd, "%0d\n", dout);
+      if (n >= settle && n < settle + clocks) $fwrite(fd, "%0d\n", dout);
     end
     $fclose(fd);
+    // the tester's reading: DONE and COUNT as they stand one clock after the window, judged by the
+    // tester's procedure
+    $display("done = %0d", done);
+    $display("count = %0d", count);
     $finish;
   end
 

@@ -18,10 +18,12 @@ class TrimError(RuntimeError):
 
 @dataclass
 class Reading:
+    """The counter's COUNT of ones over `window` clocks, and its DONE, as read once the window is over."""
     code: int
     current: float
     count: int
     window: int
+    done: bool
 
 
 @dataclass
@@ -43,6 +45,9 @@ def ladder(code):
 
 def density(reading):
     count, window = reading.count, reading.window
+    if reading.done is not True:
+        raise TrimError(f"code {reading.code}, {reading.current * 1e9:+.0f} nA: DONE is {reading.done!r}, so the "
+                        "counter has not finished its window and COUNT is not a reading")
     if isinstance(count, bool) or not isinstance(count, int) or not isinstance(window, int):
         raise TrimError(f"code {reading.code}, {reading.current * 1e9:+.0f} nA: the counter gave {count!r} of {window!r}")
     if window < 1 or not 0 <= count <= window:

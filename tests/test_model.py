@@ -147,6 +147,19 @@ def test_run_returns_the_bits_after_the_settle(tmp_path, design):
     assert set(np.unique(whole)) == {0, 1}
 
 
+# COUNTER READING
+@pytest.mark.parametrize("clocks, settle", [(1, 0), (2, 5), (7, 3), (65536, 256)])
+def test_counter_reads_exactly_the_written_bits(tmp_path, design, clocks, settle):
+    # a window started one clock early or late, or one bit short, gives another count on this stream
+    bits = model_run.run_model(tmp_path, design, 300e-9, CODE, clocks, settle=settle, noise=True)
+    assert model_run.run_model.reading == {"done": "1", "count": str(int(bits.sum()))}
+
+
+def test_counter_window_past_its_length_fails(tmp_path, design):
+    with pytest.raises(BenchError, match="model failed"):
+        model_run.run_model(tmp_path, design, 300e-9, CODE, 65537)
+
+
 def test_parameters_round_trip(tmp_path, design):
     path = tmp_path / "parameters.txt"
     model_run.write_parameters(path, design)
@@ -223,3 +236,34 @@ def test_output_ranges_of_a_soft_amplifier():
 def test_output_ranges_of_a_bad_sweep_fail(case):
     with pytest.raises(BenchError):
         model_params.output_ranges(CASES / case)
+
+
+# COMPARATOR AND INTEGRATOR NOISE
+def test_loop_noise_terms_stay_off_without_the_noise_flag(tmp_path, design):
+    quiet = model_run.run_model(tmp_path, design, 0.0, CODE, 4096)
+    design.update(comparator_noise=0.2, int2_noise_density=1e-9, int3_noise_density=1e-9)
+    assert np.array_equal(model_run.run_model(tmp_path, design, 0.0, CODE, 4096), quiet)
+
+
+def test_integrator_2_noise_has_its_size(tmp_path, design):
+    # a current at VG2 reaches the input multiplied by 2 pi f C_I R2, so this density is 5 nA rms
+    # over the band, and 34.5 dB of SNDR against a 375 nA peak tone
+    low, high = 3 * RATE / 2 ** 16, BAND[1]
+    gain = 2 * np.pi * design["c_i"] * design["r2"] * np.sqrt((high ** 3 - low ** 3) / 3)
+    design["int2_noise_density"] = 5e-9 / gain
+    assert sndr(tmp_path, design, True) == pytest.approx(20 * np.log10(375 / np.sqrt(2) / 5), abs=1.0)
+    assert sndr(tmp_path, design, False) > 75
+
+
+@pytest.mark.parametrize("name, size", [("comparator_noise", 0.05), ("int2_noise_density", 1e-11),
+                                        ("int3_noise_density", 1e-9)])
+def test_each_loop_noise_term_is_drawn_from_the_seed(tmp_path, design, name, size):
+    design.update(comparator_noise=0.0, int2_noise_density=0.0, int3_noise_density=0.0)
+    without = model_run.run_model(tmp_path, design, 0.0, CODE, 4096, noise=True, seed=3)
+    design[name] = size
+    first = model_run.run_model(tmp_path, design, 0.0, CODE, 4096, noise=True, seed=3)
+    again = model_run.run_model(tmp_path, design, 0.0, CODE, 4096, noise=True, seed=3)
+    other = model_run.run_model(tmp_path, design, 0.0, CODE, 4096, noise=True, seed=4)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, without)
+    assert not np.array_equal(first, other)

@@ -11,8 +11,8 @@ from tester import trim  # noqa: E402
 class Part:
     """A part whose I_FS follows the ladder from its value at the centre, with an offset current."""
 
-    def __init__(self, centre, offset=0.0, sign=1, garble=None):
-        self.centre, self.offset, self.sign, self.garble = centre, offset, sign, garble
+    def __init__(self, centre, offset=0.0, sign=1, garble=None, done=True):
+        self.centre, self.offset, self.sign, self.garble, self.done = centre, offset, sign, garble, done
         self.codes = []
 
     def full_scale(self, code):
@@ -24,7 +24,7 @@ class Part:
         count = min(trim.WINDOW, max(0, round(value * trim.WINDOW)))
         if self.garble is not None:
             count = self.garble(count)
-        return trim.Reading(code, current, count, trim.WINDOW)
+        return trim.Reading(code, current, count, trim.WINDOW, self.done)
 
 
 def best_code(part):
@@ -49,8 +49,8 @@ def test_ends_of_spread_move_opposite_ways():
 
 def test_full_scale_known_answer():
     # d+ - d- = 0.25 gives 375 nA / 0.25 = 1.5 uA; a factor of 2 or a lost offset would show
-    plus = trim.Reading(31, 375e-9, 40960, 65536)
-    minus = trim.Reading(31, -375e-9, 24576, 65536)
+    plus = trim.Reading(31, 375e-9, 40960, 65536, True)
+    minus = trim.Reading(31, -375e-9, 24576, 65536, True)
     assert trim.full_scale(plus, minus) == pytest.approx(1.5e-6, rel=1e-9)
 
 
@@ -78,6 +78,19 @@ def test_garbled_count_fails(garble):
         trim.trim(Part(750e-9, garble=garble).read)
 
 
+@pytest.mark.parametrize("done", [False, None, "x", 1])
+def test_reading_without_done_high_fails(done):
+    # a COUNT read before DONE rises is a partial window's, so it would trim to the wrong code
+    with pytest.raises(trim.TrimError, match="DONE is"):
+        trim.trim(Part(750e-9, done=done).read)
+
+
+@pytest.mark.parametrize("count", ["x", "1x0", "z"])
+def test_unknown_count_fails(count):
+    with pytest.raises(trim.TrimError, match="the counter gave"):
+        trim.trim(Part(750e-9, garble=lambda _: count).read)
+
+
 def test_missing_reading_fails():
     with pytest.raises(trim.TrimError, match="reader returned"):
         trim.trim(lambda current, code: None)
@@ -85,7 +98,7 @@ def test_missing_reading_fails():
 
 def test_short_window_fails():
     def read(current, code):
-        return trim.Reading(code, current, 128, 256)
+        return trim.Reading(code, current, 128, 256, True)
     with pytest.raises(trim.TrimError, match="not 65536"):
         trim.trim(read)
 

@@ -23,24 +23,6 @@ zanscr is a current-input continuous-time sigma-delta modulator, a hard macro in
 
 A positive input current ramps V1 down, V2 up and V3 down, and D = 1 when V3 is below VCMB. For D = 1 the SCR-DAC removes C_R·V_FS from the first virtual ground, DAC2 injects into VG2 and DAC3 pulls from VG3, so the ones density is 0.5 + I/(2·I_FS). The quantizer decides on the rising edge of CLK, every DAC acts in the second half of the clock, and DOUT is read on the falling edge of CLK.
 
-## SCR-DAC
-
-C_R is two 62.5 fF units connected one each way round, so that its plates A and B carry the same parasitics. In phi1 plate A is charged to VH and plate B to VL, a pair of ladder taps at VCMX + V_FS/2 and VCMX - V_FS/2 that move apart by one unit each per trim code. In phi2 one plate goes to VCMX and the other through R_R to the virtual ground, and the bit chooses which. Both plates then swing symmetrically about 0.9 V, so their parasitics add gain but no offset at any code. The VCMX-side gates reach VCMX through a twin of R_R and turn off about 2 ns before the R_R-side gates, so the channel charge of the R_R-side gate returns through R_R to the virtual ground that gave it, and the two gate pairs see the same impedances, which keeps their charges in balance over process and temperature. The phi1 gates are equal transmission gates on both plates, which keeps their charge out of the full scale. The design failures note gives the runs behind each of these choices.
-
-## Model
-
-model/zanscr_model.sv is a real-number model of the loop that Verilator builds once (`make model`), advancing one clock at a time with the continuous-time states integrated in fixed sub-steps. Integrator 1 follows C_I·dV1/dt = -(I_in - I_el - I_dac1), with OTA1's gain, bandwidth and output limits and the electrode's 5 pF and 10 MOhm. Integrators 2 and 3 are active-RC stages with their own R, C, gain, output limits and gain against swing. DAC1 delivers the charge per clock Q(D=1) or Q(D=0) of the trim code that is set, as a pulse that decays with R_R·C_R, and DAC2 and DAC3 are half-clock return-to-zero currents. The quantizer carries its offset. Noise is a seeded white input current sized from the noise bench's .noise figure, plus a charge of variance 2kT·C_R on DAC1 each clock.
-
-Every parameter is measured by benches/model_params.py from block decks at the corner (and, for the tester, at 27 C and 1.8 V of the same mismatch sample): C_I, C2, C3, R2, R3 and C_R from the kit's devices, the three OTAs' gain, bandwidth and output ranges, the two return-to-zero DACs in both directions, the comparator's offset, the noise figure and the core's charge per clock at each code that is run. The model bench prints SNDR for a -6 dBFS sine at 20.4 kHz over 2^16 clocks and the dynamic range from an amplitude sweep, in the 100 kHz band. The record's mean is taken out before its Hann window and the band starts at 916 Hz, the first bin clear of the window's DC lobe. The dc bench runs the model at its own input, code, settle and window, with noise off, and prints the model's density less the transistors'.
-
-## Ones counter
-
-rtl/zanscr_counter.sv captures DOUT on the falling edge of CLK and counts its ones over a window of 1 to 65,536 clocks after a START pulse, then holds a 17-bit COUNT and raises DONE. Its ports are in the datasheet. A self-checking testbench (tests/counter/) runs it on the model's bit stream and compares every count with the model's own for windows of 1, 2, 3, 7, 256 and 65,536 clocks, back to back, restarted and of random lengths. An Icarus test with every other input unknown fails on any unknown output after reset. benches/flow.py runs the PDK's stock OpenROAD flow on it (sky130hd, 20 MHz, slow and fast Liberty corners, 5% derate).
-
-## Trim procedure
-
-tester/trim.py trims a part at 27 C and 1.8 V. It sets code 31, reads the counter over 65,536 clocks after a 256-clock settle at +375 nA and at -375 nA, and takes I_FS = 375 nA/(d+ - d-), in which the offset cancels. The code follows from the ladder's step law, the part is read again at that code, and the procedure moves one code where the step law from that reading puts a neighbour nearer 750 nA. A missing, garbled, saturated or wrongly signed reading stops it with an error. In the trim bench the part is the model with that mismatch sample's parameters at 27 C and 1.8 V (benches/tester_part.py), and the chosen code is then checked on the extracted core's charge per clock at the corner's own temperature and supply. The dc, overload and model benches take their code from the same procedure.
-
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a clean clone of commit f54b281 on 2026-12-23, with an empty HOME and a copy of the specification's folder beside it (`signoff run` on both configurations, 8 cores). Both configurations ended SIGNOFF PASS. zanscr_core is simulated from its extracted layout in every row that uses it, with C-only parasitics, and the other blocks from their schematics with estimated wire loads. signoff labels a row "met on the schematic" whenever any block of its bench is a schematic, so the Source column says which blocks are extracted and which figures come from the model. The worst value over the row's corners and samples is given, with where it occurred.
@@ -84,6 +66,26 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit f5
 The tester's procedure picked code 13 at tt, 2 at both ss corners and 27 at ff_hot, and 2, 13, 14, 26 or 27 for the 40 mismatch samples. Four readings (13.2 ms of test time) settled 39 of the 40 parts and one took six (19.7 ms). The model's SNDR at -6 dBFS was 70.9, 70.6, 69.1 and 70.9 dB at tt, ss_cold, ss_hot and ff_hot, and 77.8 to 84.6 dB with its noise off. The first-integrator loop with a 10 pF electrode, printed on the extracted core, had a unity gain of 13.5 to 18.5 MHz and a phase margin of at least 72.1 deg. I_FS at ten codes strayed at most 0.19% from the tester's step law through code 31 (tt, code 0). The loop1 bench also prints the reset-mode margin, at least 61.3 deg at every corner. The figures of the design failures and the crossings name their own runs.
 
 `signoff run --release` on both configurations, in the same clean clone with signoff/pending as it stands now (only the project's ci_time item), ended SIGNOFF PASS for zanscr (30 rows, 3 faults, 2068 s) and for zanscr_core. The open items, which CI prints, are in signoff/pending. The datasheet is doc/datasheet.rst, the design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
+
+## SCR-DAC
+
+C_R is two 62.5 fF units connected one each way round, so that its plates A and B carry the same parasitics. In phi1 plate A is charged to VH and plate B to VL, a pair of ladder taps at VCMX + V_FS/2 and VCMX - V_FS/2 that move apart by one unit each per trim code. In phi2 one plate goes to VCMX and the other through R_R to the virtual ground, and the bit chooses which. Both plates then swing symmetrically about 0.9 V, so their parasitics add gain but no offset at any code. The VCMX-side gates reach VCMX through a twin of R_R and turn off about 2 ns before the R_R-side gates, so the channel charge of the R_R-side gate returns through R_R to the virtual ground that gave it, and the two gate pairs see the same impedances, which keeps their charges in balance over process and temperature. The phi1 gates are equal transmission gates on both plates, which keeps their charge out of the full scale. The design failures note gives the runs behind each of these choices.
+
+## Model
+
+model/zanscr_model.sv is a real-number model of the loop that Verilator builds once (`make model`), advancing one clock at a time with the continuous-time states integrated in fixed sub-steps. Integrator 1 follows C_I·dV1/dt = -(I_in - I_el - I_dac1), with OTA1's gain, bandwidth and output limits and the electrode's 5 pF and 10 MOhm. Integrators 2 and 3 are active-RC stages with their own R, C, gain, output limits and gain against swing. DAC1 delivers the charge per clock Q(D=1) or Q(D=0) of the trim code that is set, as a pulse that decays with R_R·C_R, and DAC2 and DAC3 are half-clock return-to-zero currents. The quantizer carries its offset. Noise, when it is on, is drawn from one seed: a white input current sized from the noise bench's .noise figure, a charge of variance 2kT·C_R on DAC1 each clock, a white current into each of VG2 and VG3, and a fresh offset at each decision of the quantizer. The last three stand in for the dither that integrators 2 and 3 and the comparator give the loop in silicon. ngspice's transient noise cannot be seeded, so each is an estimate from .noise at a held operating point: benches/comparator_noise.sp takes the input pair and tail as they sit during the latch's integration time T (from a transient of the cell) and integrates the input-referred density to 1/(2T); benches/int_noise.sp takes each integrator's input-referred current at its virtual ground in phi1 and in phi2 with either bit, weighted by the time in each phase, and gives the white density that puts the same share into the band once shaped by the loop (f^2 for integrator 2, f^4 for integrator 3).
+
+Every parameter is measured by benches/model_params.py from block decks at the corner (and, for the tester, at 27 C and 1.8 V of the same mismatch sample): C_I, C2, C3, R2, R3 and C_R from the kit's devices, the three OTAs' gain, bandwidth and output ranges, the two return-to-zero DACs in both directions, the comparator's offset, the three noise figures and the core's charge per clock at each code that is run. The model bench prints SNDR for a -6 dBFS sine at 20.4 kHz over 2^16 clocks and the dynamic range from an amplitude sweep, in the 100 kHz band. The record's mean is taken out before its Hann window and the band starts at 916 Hz, the first bin clear of the window's DC lobe. The dc bench runs the model at its own input, code, settle and window, with noise off, and prints the model's density less the transistors'. The idle bench (benches/idle.py) runs the model at DC net inputs from -3 to +3 nA in 0.25 nA steps, the part's own DAC offset taken out, 2^16 clocks each with noise on, and prints the largest in-band bin over its local floor in dBFS (idle_spur).
+
+The model's Verilator binary holds zanscr_counter as well. Each run starts it with START at the first bit of the record and WINDOW set to the record's length less one, and prints DONE and COUNT one clock after the window, which is the tester's reading; the bit stream is written beside it for the spectrum benches.
+
+## Ones counter
+
+rtl/zanscr_counter.sv captures DOUT on the falling edge of CLK and counts its ones over a window of 1 to 65,536 clocks after a START pulse, then holds a 17-bit COUNT and raises DONE. Its ports are in the datasheet. The tester's readings come from COUNT (see the trim procedure). A self-checking testbench (tests/counter/) runs it on the model's bit stream and compares every count with the model's own ones, its reference, for windows of 1, 2, 3, 7, 256 and 65,536 clocks, back to back, restarted and of random lengths. An Icarus test with every other input unknown fails on any unknown output after reset. benches/flow.py runs the PDK's stock OpenROAD flow on it (sky130hd, 20 MHz, slow and fast Liberty corners, 5% derate).
+
+## Trim procedure
+
+tester/trim.py trims a part at 27 C and 1.8 V. It sets code 31, and at +375 nA and at -375 nA gives a START with WINDOW = 65,535 after a 256-clock settle and reads COUNT once DONE is high, and takes I_FS = 375 nA/(d+ - d-), in which the offset cancels. The code follows from the ladder's step law, the part is read again at that code, and the procedure moves one code where the step law from that reading puts a neighbour nearer 750 nA. A reading with DONE low, an unknown or garbled COUNT, or one that is missing, saturated or wrongly signed stops it with an error. In the trim bench the part is the model with that mismatch sample's parameters at 27 C and 1.8 V, read through the zanscr_counter inside the model's binary (benches/tester_part.py), and the chosen code is then checked on the extracted core's charge per clock at the corner's own temperature and supply. The dc, overload and model benches take their code from the same procedure.
 
 ## Drawn core
 
