@@ -120,7 +120,8 @@ def check_binary():
 def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, seed=1, sine=None, label="model"):
     """`clocks` bits after `settle` clocks from reset, as 0/1 ints. The V1 to V3 extremes of the run
     are in run_model.extremes afterwards, and zanscr_counter's DONE and COUNT, started on the first of
-    the same bits and read one clock after them as the tester does, as printed, in run_model.reading."""
+    the same bits and read once the record is over, as printed, in run_model.reading. The counter's
+    window is the record, or its first 65,536 bits."""
     check_binary()
     for name in (f"q_one_{code}", f"q_zero_{code}"):
         if name not in parameters:

@@ -165,8 +165,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R5-7
      - The tester's reading was the model's bit sum, not zanscr_counter's COUNT, so the trim never passed through the counter.
      - low
-     - zanscr_counter is built into the model's Verilator binary. Each model run starts it with START at the first bit of the record and WINDOW the record's length less one, and prints DONE and COUNT one clock after the window. The tester's part reads those (a START with WINDOW = 65,535 after the settle), and the procedure stops with an error on DONE low or an unknown COUNT. The model's own count of ones is the counter bench's reference alone.
-     - tests/test_tester_trim.py (DONE low, unknown COUNT), tests/test_model.py (COUNT equals the bits written for windows of 1, 2, 7 and 65,536), ifs_trimmed
+     - zanscr_counter is built into the model's Verilator binary. Each model run starts it with START at the first bit of the record and WINDOW the record's length less one, at most 65,535, and prints DONE and COUNT once the record is over. The tester's part reads those (a START with WINDOW = 65,535 after the settle), and the procedure stops with an error on DONE low or an unknown COUNT. The model's own count of ones is the counter bench's reference alone.
+     - tests/test_tester_trim.py (DONE low, unknown COUNT), tests/test_model.py (COUNT equals the bits written for windows of 1, 2, 7 and 65,536, and the first 65,536 of a longer record), ifs_trimmed
    * - R5-8
      - The model showed idle tones in the band near zero net input (-79 to -80 dBFS at 80 kHz for -1.5 nA at tt), which no row ran, and it carried neither the comparator's noise nor that of integrators 2 and 3.
      - medium

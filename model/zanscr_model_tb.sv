@@ -32,8 +32,8 @@ module zanscr_model_tb;
     if (code < 0 || code > 31) $fatal(1, "zanscr_model_tb: code %0d is outside 0 to 31", code);
     if (clocks < 1 || settle < 0) $fatal(1, "zanscr_model_tb: %0d clocks after %0d", clocks, settle);
     trim = code[4:0];
-    if (clocks > 65536) $fatal(1, "zanscr_model_tb: the counter's window holds at most 65536 clocks, not %0d", clocks);
-    window = 16'(clocks - 1);
+    // the counter's window is the record, or its first 65,536 bits when it is longer
+    window = 16'((clocks < 65536 ? clocks : 65536) - 1);
     fd = $fopen(bits_path, "w");
     if (fd == 0) $fatal(1, "zanscr_model_tb: cannot write %s", bits_path);
 
@@ -43,8 +43,8 @@ module zanscr_model_tb;
     #25 clk = 1'b0;
     rst = 1'b0;
 
-    // START is taken at the rising edge that makes bit `settle`, so the counter's window is exactly
-    // the bits written to the file; one clock more raises DONE.
+    // START is taken at the rising edge that makes bit `settle`, so the counter's window starts with
+    // the first bit written to the file; one clock after the window DONE rises, and COUNT holds.
     for (int n = 0; n <= settle + clocks; n++) begin
       iin = current + amplitude * $sin(2.0 * 3.141592653589793 * frequency * (n + 0.5) * dut.period);
       start = n == settle;
@@ -53,8 +53,7 @@ module zanscr_model_tb;
       if (n >= settle && n < settle + clocks) $fwrite(fd, "%0d\n", dout);
     end
     $fclose(fd);
-    // the tester's reading: DONE and COUNT as they stand one clock after the window, judged by the
-    // tester's procedure
+    // the tester's reading, judged by the tester's procedure
     $display("done = %0d", done);
     $display("count = %0d", count);
     $finish;

@@ -155,9 +155,10 @@ def test_counter_reads_exactly_the_written_bits(tmp_path, design, clocks, settle
     assert model_run.run_model.reading == {"done": "1", "count": str(int(bits.sum()))}
 
 
-def test_counter_window_past_its_length_fails(tmp_path, design):
-    with pytest.raises(BenchError, match="model failed"):
-        model_run.run_model(tmp_path, design, 300e-9, CODE, 65537)
+def test_counter_reads_the_first_65536_bits_of_a_longer_record(tmp_path, design):
+    bits = model_run.run_model(tmp_path, design, 300e-9, CODE, 70000, settle=3, noise=True)
+    assert model_run.run_model.reading == {"done": "1", "count": str(int(bits[:65536].sum()))}
+    assert bits[:65536].sum() != bits.sum()
 
 
 def test_parameters_round_trip(tmp_path, design):

@@ -77,7 +77,7 @@ model/zanscr_model.sv is a real-number model of the loop that Verilator builds o
 
 Every parameter is measured by benches/model_params.py from block decks at the corner (and, for the tester, at 27 C and 1.8 V of the same mismatch sample): C_I, C2, C3, R2, R3 and C_R from the kit's devices, the three OTAs' gain, bandwidth and output ranges, the two return-to-zero DACs in both directions, the comparator's offset, the three noise figures and the core's charge per clock at each code that is run. The model bench prints SNDR for a -6 dBFS sine at 20.4 kHz over 2^16 clocks and the dynamic range from an amplitude sweep, in the 100 kHz band. The record's mean is taken out before its Hann window and the band starts at 916 Hz, the first bin clear of the window's DC lobe. The dc bench runs the model at its own input, code, settle and window, with noise off, and prints the model's density less the transistors'. The idle bench (benches/idle.py) runs the model at DC net inputs from -3 to +3 nA in 0.25 nA steps, the part's own DAC offset taken out, 2^16 clocks each with noise on, and prints the largest in-band bin over its local floor in dBFS (idle_spur).
 
-The model's Verilator binary holds zanscr_counter as well. Each run starts it with START at the first bit of the record and WINDOW set to the record's length less one, and prints DONE and COUNT one clock after the window, which is the tester's reading; the bit stream is written beside it for the spectrum benches.
+The model's Verilator binary holds zanscr_counter as well. Each run starts it with START at the first bit of the record and WINDOW set to the record's length less one (65,535 for a longer record, whose first 65,536 bits it counts), and prints DONE and COUNT once the record is over, which is the tester's reading; the bit stream is written beside it for the spectrum benches.
 
 ## Ones counter
 
