@@ -125,7 +125,7 @@ The tester trims full scale once, at 27 C and 1.8 V (tester/trim.py). It sets co
 Performance
 -----------
 
-Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``signoff run`` of both configurations, SIGNOFF PASS). Typical is the tt corner (or, for sampled rows, the range of its 10 samples), and worst is the worst over the four corners and their samples. Source says where a figure comes from: "extracted" is zanscr_core from its extracted layout (C only), "schematic" is a block simulated from its schematic with estimated wire loads, and "model" is the real-number model with parameters measured at the same corner.
+Every figure below comes from the CI run of commit 4912b32 on 2026-12-23 (``signoff run`` of both configurations, SIGNOFF OPEN for zanscr with the idle tone row open, SIGNOFF PASS for zanscr_core). Typical is the tt corner (or, for sampled rows, the range of its 10 samples), and worst is the worst over the four corners and their samples. Source says where a figure comes from: "extracted" is zanscr_core from its extracted layout (C only), "schematic" is a block simulated from its schematic with estimated wire loads, and "model" is the real-number model with parameters measured at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,13 @@ Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``sign
      - Source
    * - Ones density error at +300 nA, 256 cycles after 32
      - within +-0.02
-     - -0.0014
-     - +0.0035 (ss_hot)
+     - +0.0025
+     - +0.0074 (ss_hot)
      - extracted core, other blocks schematic
    * - Ones density error at +-375 nA
      - within +-0.02
      - not run at tt in CI
-     - -0.0038 (ss_cold, -375 nA)
+     - +0.0043 (ss_hot, +375 nA)
      - extracted core, other blocks schematic
    * - Supply power
      - at most 4 mW
@@ -153,18 +153,18 @@ Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``sign
      - extracted core, other blocks schematic
    * - Trimmed I_FS error from 750 nA, code held over temperature and supply
      - within +-1.5%
-     - -0.48 to +0.40%
-     - +0.55% (ss_hot, sample 10)
+     - -0.40 to +0.44%
+     - -0.69% (ss_cold, sample 9)
      - code from the model, I_FS from the extracted core
    * - Untrimmed I_FS error at code 15, printed
      - none
      - +1.4 to +2.1%
-     - -10.8% (ff_hot) to +15.2% (ss_hot)
+     - -10.8% (ff_hot) to +15.3% (ss_hot)
      - extracted core
    * - Offset of the SCR-DAC at the trimmed code, untrimmed
      - within +-8 nA
-     - -0.9 to +4.6 nA
-     - +5.13 nA (ff_hot, sample 2)
+     - -1.2 to +3.1 nA
+     - -4.52 nA (ss_hot, sample 10)
      - extracted core
    * - Largest trim step
      - at most 1.0%
@@ -203,23 +203,29 @@ Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``sign
      - schematic
    * - SNDR at -6 dBFS (375 nA peak), 100 kHz band
      - at least 58 dB
-     - 70.9 dB
-     - 69.1 dB (ss_hot)
+     - 71.3 dB
+     - 69.5 dB (ss_hot)
      - model
    * - Model density less transistor density, +300 nA
      - within +-0.016
-     - +0.0039
-     - +-0.0039 (tt and ss_hot)
+     - -0.0039
+     - -0.0078 (ss_hot and ff_hot)
      - model and extracted core
    * - Dynamic range
      - at least 66 dB (stretch)
-     - 76.7 dB
-     - 74.2 dB (ss_hot)
+     - 76.8 dB
+     - 73.9 dB (ss_hot)
      - model
    * - Recovery after a 50-cycle 1.5 I_FS overload
      - at most 100 cycles (stretch)
-     - 67 cycles
-     - 67 cycles (tt)
+     - 68 cycles
+     - 68 cycles (tt)
+     - extracted core, other blocks schematic
+   * - Largest in-band idle tone, DC net input of -3 to +3 nA in 0.25 nA steps, noise on (project row, not met)
+     - at most -90 dBFS
+     - -77.7 dBFS (+3 nA, 80.3 kHz)
+     - -72.5 dBFS (ss_hot, +3 nA, 80.0 kHz)
+     - model
      - extracted core, other blocks schematic
    * - OTA1 input offset
      - within +-1.5 mV
@@ -233,8 +239,8 @@ Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``sign
      - schematic
    * - V3 headroom with the 30 mV offset bound, +300 nA and +-375 nA
      - at least 0
-     - 188 mV
-     - 109 mV (ff_hot)
+     - 193 mV
+     - 106 mV (ss_hot, -375 nA)
      - extracted core, other blocks schematic
    * - Quantizer decision time for 1 mV
      - at most 2 ns
@@ -267,7 +273,7 @@ Every figure below comes from the CI run of commit f54b281 on 2026-12-23 (``sign
      - +13.71 ns, +0.102 ns, 0
      - routed counter, sky130hd
 
-The typical ranges of the sampled rows are those of the 10 samples at tt. The +-375 nA rows run in CI at ss_cold and ss_hot, the low-supply corners with the least swing. The offset is given untrimmed, because the trim acts on full scale alone: the SCR-DAC's offset at each corner's trimmed code was +1.5 nA at tt, +0.8 nA at ss_cold, -1.6 nA at ss_hot and +2.0 nA at ff_hot, and the density errors above include every other offset of the loop. The untrimmed full scale spreads from -10.8% to +15.2% over the corners and samples, inside the trim's +-15.08% span with a step of at most 0.989%.
+The typical ranges of the sampled rows are those of the 10 samples at tt. The +-375 nA rows run in CI at ss_cold and ss_hot, the low-supply corners with the least swing. The offset is given untrimmed, because the trim acts on full scale alone: the SCR-DAC's offset at each corner's trimmed code was +1.5 nA at tt, +0.8 nA at ss_cold, -1.7 nA at ss_hot and +2.1 nA at ff_hot, and the density errors above include every other offset of the loop. The untrimmed full scale spreads from -10.8% to +15.3% over the corners and samples, inside the trim's +-15.08% span with a step of at most 0.989%.
 
 Curves
 ------
@@ -301,4 +307,4 @@ The drawn core, zanscr_core (``make layout-png``): C_R and C_I in one 7 by 7 arr
 Not met
 -------
 
-Every row of the specification is met in the CI run above. CI's time is the open item. It took 28.7 minutes on 8 cores of this machine, but 178 CPU minutes, which on two cores of the project's slower machine would take about 3.8 hours, past what CI may take (signoff/pending, ci_time).
+Every row of the specification is met in the CI run above. One project row is not. Near zero net input the loop shows an idle tone that moves with the input at about 26.7 kHz a nA, and between -3 and +3 nA of net input (the part's own DAC offset taken out) the model's largest in-band tone is -77.7 dBFS at tt and -72.5 dBFS at ss_hot (about 180 pA), at +-3 nA near 80 kHz, against the -90 dBFS that the project aims at. The model carries the comparator's noise and that of integrators 2 and 3, which do not break the tone up. A dither at the quantizer, or a change of the NTF, is planned with the next circuit work (signoff/pending, idle_spur).

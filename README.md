@@ -25,17 +25,17 @@ A positive input current ramps V1 down, V2 up and V3 down, and D = 1 when V3 is 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit f54b281 on 2026-12-23, with an empty HOME and a copy of the specification's folder beside it (`signoff run` on both configurations, 8 cores). Both configurations ended SIGNOFF PASS. zanscr_core is simulated from its extracted layout in every row that uses it, with C-only parasitics, and the other blocks from their schematics with estimated wire loads. signoff labels a row "met on the schematic" whenever any block of its bench is a schematic, so the Source column says which blocks are extracted and which figures come from the model. The worst value over the row's corners and samples is given, with where it occurred.
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 4912b32 on 2026-12-23, with an empty HOME and a copy of the specification's folder beside it (`signoff run` on both configurations, 8 cores). zanscr ended SIGNOFF OPEN, with idle_spur as the one open row (signoff/pending), and zanscr_core SIGNOFF PASS. zanscr_core is simulated from its extracted layout in every row that uses it, with C-only parasitics, and the other blocks from their schematics with estimated wire loads. signoff labels a row "met on the schematic" whenever any block of its bench is a schematic, so the Source column says which blocks are extracted and which figures come from the model. The worst value over the row's corners and samples is given, with where it occurred.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| dc_density_tt, ones density error at +300 nA | within +-0.02 | -0.0014 | tt, code 13 | extracted core, other blocks schematic |
-| dc_density, the same at every corner | within +-0.02 | +0.0035 | ss_hot, code 2 | extracted core, other blocks schematic |
-| dc_range, the same at +375 nA and -375 nA | within +-0.02 | -0.0038 | ss_cold, -375 nA | extracted core, other blocks schematic |
+| dc_density_tt, ones density error at +300 nA | within +-0.02 | +0.0025 | tt, code 13 | extracted core, other blocks schematic |
+| dc_density, the same at every corner | within +-0.02 | +0.0074 | ss_hot, code 2 | extracted core, other blocks schematic |
+| dc_range, the same at +375 nA and -375 nA | within +-0.02 | +0.0043 | ss_hot, +375 nA | extracted core, other blocks schematic |
 | power | at most 4 mW | 1.01 mW | tt | extracted core, other blocks schematic |
-| ifs_trimmed, 10 mismatch samples | within +-1.5% | +0.55% | ss_hot, sample 10 | tester's procedure on the model, code checked on the extracted core with ladder, clock and bias schematic |
-| ifs_untrimmed, printed | none | -10.8% to +15.2% | all corners | extracted core, ladder, clock and bias schematic |
-| dac_offset, 10 samples at the tester's code | within +-8 nA | +5.13 nA | ff_hot, sample 2 | extracted core, ladder, clock and bias schematic |
+| ifs_trimmed, 10 mismatch samples | within +-1.5% | -0.69% | ss_cold, sample 9 | tester's procedure on the model through zanscr_counter, code checked on the extracted core with ladder, clock and bias schematic |
+| ifs_untrimmed, printed | none | -10.8% to +15.3% | all corners | extracted core, ladder, clock and bias schematic |
+| dac_offset, 10 samples at the tester's code | within +-8 nA | -4.52 nA | ss_hot, sample 10 | extracted core, ladder, clock and bias schematic |
 | trim_step | at most 1.0% | 0.989% | ss_hot, sample 2 | schematic |
 | trim_span_down | at most -15% | -15.08% | tt, sample 6 | schematic |
 | trim_span_up | at least 15% | 15.09% | tt, sample 6 | schematic |
@@ -45,10 +45,11 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit f5
 | core_loop_pm, the core alone | at least 55 deg | 62.0 deg | ss_cold | extracted |
 | loop2_pm | at least 55 deg | 70.2 deg | tt | schematic |
 | loop3_pm | at least 55 deg | 70.4 deg | tt | schematic |
-| sndr, -6 dBFS, 100 kHz band | at least 58 dB | 69.1 dB | ss_hot | model, parameters from the extracted core and schematic blocks |
-| model_agreement, model less transistor density at +300 nA | within +-0.016 | +-0.0039 (one bit of 256) | tt and ss_hot | model against extracted core, other blocks schematic |
-| dynamic_range (stretch) | at least 66 dB | 74.2 dB | ss_hot | model |
-| overload_recovery (stretch) | at most 100 cycles | 67 cycles | tt | extracted core, other blocks schematic |
+| sndr, -6 dBFS, 100 kHz band | at least 58 dB | 69.5 dB | ss_hot | model, parameters from the extracted core and schematic blocks |
+| model_agreement, model less transistor density at +300 nA | within +-0.016 | -0.0078 (two bits of 256) | ss_hot and ff_hot | model against extracted core, other blocks schematic |
+| dynamic_range (stretch) | at least 66 dB | 73.9 dB | ss_hot | model |
+| overload_recovery (stretch) | at most 100 cycles | 68 cycles | tt | extracted core, other blocks schematic |
+| idle_spur, largest in-band idle tone from -3 to +3 nA of net input (project row, not met) | at most -90 dBFS | -72.5 dBFS | ss_hot, +3 nA, 80.0 kHz | model |
 | counter_bench, failures against the model | 0 | 0 | | counter RTL in Icarus, model bit stream |
 | counter_reset, unknown outputs after reset | 0 | 0 | | counter RTL in Icarus |
 | flow_setup, slow and fast corners, 5% derate | at least 0 | +13.71 ns | slow | routed counter |
@@ -56,16 +57,16 @@ Every figure below comes from one run of `.ci/run` in a clean clone of commit f5
 | flow_routing | 0 violations | 0 | | routed counter |
 | ota1_offset, 10 samples | within +-1.5 mV | +1.38 mV | ff_hot, sample 8 | schematic |
 | comparator_offset, 10 samples | within +-30 mV | +15.7 mV | ss_hot, sample 4 | schematic |
-| v3_headroom, V3 inside integrator 3's linear range with the 30 mV offset bound | at least 0 | 109 mV | ff_hot | extracted core, other blocks schematic |
-| v3_headroom_range, the same at +-375 nA | at least 0 | 122 mV | ss_hot, -375 nA | extracted core, other blocks schematic |
+| v3_headroom, V3 inside integrator 3's linear range with the 30 mV offset bound | at least 0 | 118 mV | ff_hot | extracted core, other blocks schematic |
+| v3_headroom_range, the same at +-375 nA | at least 0 | 106 mV | ss_hot, -375 nA | extracted core, other blocks schematic |
 | comparator_delay | at most 2 ns | 0.64 ns | ss_cold | schematic |
 | phase_gap | at least 0.5 ns | 0.65 ns | ff_hot | schematic |
 | dac_rz_match | within +-2% | -1.28% | ss_cold | schematic |
-| bias_low, bias_high, 10 samples | within +-2% | -1.03%, +0.34% | ss_cold sample 2, tt sample 5 | schematic |
+| bias_low, bias_high, 10 samples | within +-2% | -1.03%, -0.53% | ss_cold, sample 2 | schematic |
 
-The tester's procedure picked code 13 at tt, 2 at both ss corners and 27 at ff_hot, and 2, 13, 14, 26 or 27 for the 40 mismatch samples. Four readings (13.2 ms of test time) settled 39 of the 40 parts and one took six (19.7 ms). The model's SNDR at -6 dBFS was 70.9, 70.6, 69.1 and 70.9 dB at tt, ss_cold, ss_hot and ff_hot, and 77.8 to 84.6 dB with its noise off. The first-integrator loop with a 10 pF electrode, printed on the extracted core, had a unity gain of 13.5 to 18.5 MHz and a phase margin of at least 72.1 deg. I_FS at ten codes strayed at most 0.19% from the tester's step law through code 31 (tt, code 0). The loop1 bench also prints the reset-mode margin, at least 61.3 deg at every corner. The figures of the design failures and the crossings name their own runs.
+The tester's procedure picked code 13 at tt, 2 at both ss corners and 27 at ff_hot, and 1, 2, 13, 14, 26 or 27 for the 40 mismatch samples. Four readings (13.2 ms of test time) settled 38 of the 40 parts and two took six (19.7 ms). The model's SNDR at -6 dBFS was 71.3, 70.5, 69.5 and 71.1 dB at tt, ss_cold, ss_hot and ff_hot, and 78.5 to 85.4 dB with its noise off. Its largest idle tone near zero net input was -77.7, -74.3, -72.5 and -84.5 dBFS at the same corners, always at +-3 nA near 80 kHz, against the project's -90 dBFS. The first-integrator loop with a 10 pF electrode, printed on the extracted core, had a unity gain of 13.5 to 18.5 MHz and a phase margin of at least 72.1 deg. I_FS at ten codes strayed at most 0.19% from the tester's step law through code 31 (tt, code 0). The loop1 bench also prints the reset-mode margin, at least 61.3 deg at every corner. All three planted faults were caught. The figures of the design failures and the crossings name their own runs.
 
-`signoff run --release` on both configurations, in the same clean clone with signoff/pending as it stands now (only the project's ci_time item), ended SIGNOFF PASS for zanscr (30 rows, 3 faults, 2068 s) and for zanscr_core. The open items, which CI prints, are in signoff/pending. The datasheet is doc/datasheet.rst, the design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
+`signoff run --release` was not run on this commit, because idle_spur stands open. The open items, which CI prints, are in signoff/pending. The datasheet is doc/datasheet.rst, the design review is in doc/design_review.rst, the design failures met so far are in doc/failures.rst, and the runs at the crossings of the specification's ranges are in doc/crossings.rst.
 
 ## SCR-DAC
 
@@ -91,7 +92,7 @@ tester/trim.py trims a part at 27 C and 1.8 V. It sets code 31, and at +375 nA a
 
 The first integrator and the SCR-DAC (zanscr_core) are drawn by layout/zanscr_core.py, which places and wires device cells drawn by the PDK's own Magic generators. C_R and C_I share one 7 by 7 array of 62.5 fF units. The two C_R units sit in the middle row on either side of the centre, the second turned by 180 degrees, and the gates of plate B are those of plate A turned by 180 degrees about the array centre, so that both plates see the same wiring. The seven dummy units have both plates on VSS. The OTA1 input pair and mirror are common-centroid (ABBA over BAAB). doc/zanscr_core_layout.png shows the layout.
 
-signoff/zanscr_core.toml checks the core alone with KLayout's deck and Magic's full rules, netgen LVS and Magic's extraction, and runs the loop1 bench on the extracted netlist at every corner. A planted fault that leaves eight C_I top plates unconnected is caught by LVS. signoff/zanscr.toml simulates the same extracted netlist in place of the core's schematic, which carries no estimated wire loads. The figures below come from the CI run of commit 2a2a613 (SIGNOFF PASS for the core), all from the extracted layout, and the capacitances from `signoff extract` of the same commit. The layout has not changed since, and the CI run of commit f54b281 gave the same loop1 figures.
+signoff/zanscr_core.toml checks the core alone with KLayout's deck and Magic's full rules, netgen LVS and Magic's extraction, and runs the loop1 bench on the extracted netlist at every corner. A planted fault that leaves eight C_I top plates unconnected is caught by LVS. signoff/zanscr.toml simulates the same extracted netlist in place of the core's schematic, which carries no estimated wire loads. The figures below come from the CI run of commit 2a2a613 (SIGNOFF PASS for the core), all from the extracted layout, and the capacitances from `signoff extract` of the same commit. The layout has not changed since, and the CI run of commit 4912b32 gave the same loop1 figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -147,7 +148,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which runs `make setup` and then `make test` under /usr/bin/time. The design machines carry ngspice, Magic, netgen, KLayout, Yosys, OpenROAD with its flow under FLOW_HOME, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so set-up checks for them and stops if one is missing.
 
-The CI run of commit f54b281, from a clean clone with an empty HOME, took 1724 s (28.7 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it), within the 30 minutes that CI aims at, and 178 CPU minutes (10,538 s user and 166 s system, from /usr/bin/time around `make test`). The nine whole-modulator runs (dc at four corners, dc_range at four points and overload) hold most of it, and the first four took 10 to 11 minutes each. On two cores of this machine the same work needs at least 89 minutes. On the project's slower machine (an AMD EPYC of family 23 at 2.0 GHz), where a whole-modulator run took about 2.6 times as long as here, it would need about 460 CPU minutes, over 3.8 hours on two cores, which is past what CI may take. The CI run of commit 890784c, with the same benches and cells, gave every row the same figure to the printed digit, both SIGNOFF PASS, 157 tests passed, in 1658 s wall and 175 CPU minutes. This stands open in signoff/pending as ci_time, with the cuts made so far in doc/failures.rst (CI over 30 minutes, Whole-modulator step, Bias units that doubled the modulator's CPU time).
+The CI run of commit 4912b32, from a clean clone with an empty HOME, took 1289 s (21.5 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it) and 135 CPU minutes (7912 s user and 216 s system, from /usr/bin/time around `make test`), within the 30 minutes that CI aims at. The CI run of commit f54b281 had taken 1724 s and 178 CPU minutes on the same machine kind. The cut came from the whole-modulator deck (the trapezoidal method with a 0.5 ns largest step) and from running every ngspice run of the command benches on one thread, which together took the tt dc deck from 638 to 202 s of CPU side by side (doc/failures.rst, "Whole-modulator run cost"); a whole-modulator run simulated 3.4 to 4.0 us a CPU minute in this CI run. The idle bench at four corners is new in this run. No run was made on the project's slower machine kind (AMD EPYC of family 23).
 
 `make`, run as a new user would in a clean clone of commit 5709249 with an empty HOME, set up what it needs, built the layout and the model, and printed the dc bench's rows (density error -0.00141, power 1.0067 mW, model difference +0.00391) and the model's (SNDR 70.91 dB, DR 76.73 dB) at tt, with exit status 0. It took 20 minutes, beside a whole `signoff run` on the same 8 cores.
 
