@@ -11,8 +11,9 @@ DECKS = (
     ("comparator", "10p", ("cmp_delay_ns",)),
     ("comparator_offset", "10p", ("vos_mv",)),
     ("dac_rz", "10p", ("dac_mismatch_pct",)),
+    ("comparator_noise", "2p", ("t_int_ps", "comparator_noise_uv")),
 )
-HALF = {"10p": "5p", "50p": "25p"}
+HALF = {"2p": "1p", "10p": "5p", "50p": "25p"}
 
 
 def halved(text, step):

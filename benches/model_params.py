@@ -353,10 +353,8 @@ def check(parameters):
         if not math.isfinite(value):
             raise BenchError(f"the measured {name} is {value}")
     for name in ("c_i", "c_iin", "c2", "c3", "r2", "r3", "c_r", "ota1_ugb_hz", "dac2_inject", "dac2_pull",
-                 "dac3_inject", "dac3_pull", "noise_density"):
-        if parameters[name] <= 0:
-            raise BenchError(f"the measured {name} is {parameters[name]:.4g}, not positive")
-    for name in ("comparator_noise", "int2_noise_density", "int3_noise_density"):
+                 "dac3_inject", "dac3_pull", "noise_density", "comparator_noise", "int2_noise_density",
+                 "int3_noise_density"):
         if parameters[name] <= 0:
             raise BenchError(f"the measured {name} is {parameters[name]:.4g}, not positive")
     for stage in (1, 2, 3):

@@ -1,14 +1,12 @@
 """Runs of the real-number model: its parameter file, and the bit stream for a given input."""
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from spice import PERIOD, ROOT, BenchError, cpu_record
+from spice import PERIOD, ROOT, BenchError, timed
 from tester.trim import CODES, ladder
 
 sys.path.insert(0, str(ROOT / "design"))
@@ -137,11 +135,7 @@ def run_model(folder, parameters, current, code, clocks, settle=0, noise=False, 
                f"+clocks={clocks}", f"+settle={settle}", f"+current={current:.12g}",
                f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+noise={int(bool(noise))}",
                f"+seed={seed}"]
-    before = os.times()
-    done = subprocess.run(command, capture_output=True, text=True)
-    after = os.times()
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    cpu_record(folder, label, seconds)
+    done, _ = timed(command, folder, label)
     (folder / f"{label}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode:
         message = (done.stdout + done.stderr).strip().splitlines()

@@ -51,12 +51,8 @@ def run(where, name, text, expect=()):
     # and ngspice's default of two threads took 1.7 times the CPU time of one for the same
     # whole-modulator run, with the same result.
     (where.folder / ".spiceinit").write_text("set num_threads=1\n")
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where.folder, capture_output=True, text=True)
-    after = os.times()
+    done, seconds = timed(["ngspice", "-b", deck.name], where.folder, name, cwd=where.folder)
     log.write_text(done.stdout + done.stderr)
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    cpu_record(where.folder, name, seconds)
     if done.returncode:
         raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
     for line in (done.stdout + done.stderr).splitlines():
@@ -69,10 +65,16 @@ def run(where, name, text, expect=()):
     return done.stdout, values, seconds
 
 
-def cpu_record(folder, name, seconds):
-    """One line a simulation in the run folder's cpu_seconds.txt, to show where a bench's time goes."""
+def timed(command, folder, name, **options):
+    """Run a simulator; its CPU seconds go on one line of the run folder's cpu_seconds.txt, to show
+    where a bench's time goes."""
+    before = os.times()
+    done = subprocess.run(command, capture_output=True, text=True, **options)
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     with open(Path(folder) / "cpu_seconds.txt", "a") as record:
         record.write(f"{name} {seconds:.2f}\n")
+    return done, seconds
 
 
 def trim_sources(code, vdd):

@@ -437,6 +437,16 @@ The deck now takes 32% of the CPU time of the deck of c9e837e, and 63% of its wa
 
 The density moved by at most one bit of 256 between any two steps, as in the gear runs above, and V1 to V3 by at most 17 mV (V3's low end at ss_cold), against a V3 headroom of over 100 mV at every corner (v3_headroom). The three tt runs gave the same density; 152 bits of 256 changed on halving, as any small change of a sigma-delta loop's state does. We kept 0.5 ns. Every row was then rerun in CI (README, "Results").
 
+Model record longer than the counter's window
+---------------------------------------------
+
+Once zanscr_counter was built into the model's binary, its testbench stopped on any record longer than the counter's 65,536-clock window. The counter bench runs the model for 110,000 clocks to get its stream, so the CI run of commit 3838b43 lost counter_bench, counter_reset and the fault that they catch. The counter now counts the first 65,536 bits of a longer record, a test checks exactly that, and the CI run of commit 4912b32 met all three.
+
+Comparator noise deck step
+--------------------------
+
+The comparator noise deck takes the latch's integration time from a 2 ps transient of the cell. ``make convergence`` now runs it at 1 ps as well (benches/converge_blocks.py). On 2026-12-23 at tt and ss_cold (``signoff sim studies/crossings.toml converge_blocks``, cells of commit 48b6d9e) halving moved the integration time by at most 0.017 ps of 176 ps and the noise by at most 0.056 uV of 650 uV. Scratch copies of the CI run's decks at ss_hot and ff_hot moved them by as little.
+
 Comparator offset missed by the clock-generator bench
 -----------------------------------------------------
 
