@@ -12,8 +12,9 @@ DECKS = (
     ("comparator_offset", "10p", ("vos_mv",)),
     ("dac_rz", "10p", ("dac_mismatch_pct",)),
     ("comparator_noise", "2p", ("t_int_ps", "comparator_noise_uv")),
+    ("bias_startup", "10n", ("settle_us",)),
 )
-HALF = {"2p": "1p", "10p": "5p", "50p": "25p"}
+HALF = {"2p": "1p", "10p": "5p", "50p": "25p", "10n": "5n"}
 
 
 def halved(text, step):

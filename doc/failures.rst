@@ -518,3 +518,8 @@ Bias units that doubled the modulator's CPU time
 ------------------------------------------------
 
 The first bias cell with its own mismatch drew every one of its 227 PMOS units as a separate instance, in groups of five under a subcircuit of our own. Its 10-sample rows were met (-0.92% at ss_cold), but the whole-modulator runs of the CI run of commit 3d87d79 took about 11.4 CPU minutes in place of 6.6, and CI took 2105 s. The first 3 us of the dc deck at tt took 227 s with those units, 106 s with one device a branch and 116 s with the earlier m-only cell, three runs at a time on this machine (scratch copies of that run's deck). The kit's mismatch term divides by sqrt(l w mult), so each branch is now one device with m and mult both set to its unit count, which draws the mismatch of the branch's whole area in one device. Over the same 10 samples the worst output was then -1.03% (ss_cold, sample 2), with an ID2 sigma of 0.37%, as the unit sigma over sqrt(5) predicts.
+
+Bias start-up deck ringing with the trapezoidal rule
+----------------------------------------------------
+
+The first run of benches/bias_startup.sp at tt used ngspice's default trapezoidal rule, and IB1 rang from one 10 ns step to the next by 0.7 to 1% of its value up to the end of the 10 us run. Its mean over the last 2 us was right (9.9957 uA, as with Gear), but the ringing held the error near 1%, so the 1% time read 3.44 us. With the Gear method the ringing is gone (IB1 moves by less than 1e-7 of its value from 8 to 10 us) and the time reads 2.817 us. At tt the deck's 10 ns step moved it by 0.7 ns against a 1 ns step, and ``make convergence`` now runs the deck at half its step.
