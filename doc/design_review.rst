@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2), a review of the drawn core and of the model and logic plan added R4-1 to R4-8, a review of the model, counter, tester and datasheet added R5-1, R5-7 and R5-8, and a review of the high-range plan added R5-2 to R5-6. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations, except those of R4-1 to R4-3, R5-1, R5-8 and the measured parts of R5-2 and R5-3, which came from runs of the project's own decks.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each fault below was shown with a failing case, and the plan was changed before any circuit was drawn. A second reading of the plan later added the cases under the names R2-1 and on, a review of the first transistor design added R3-1 to R3-9 (R3-7 to R3-9 are findings on the fix first proposed for R3-2), a review of the drawn core and of the model and logic plan added R4-1 to R4-8, a review of the model, counter, tester and datasheet added R5-1, R5-7 and R5-8, a review of the high-range plan added R5-2 to R5-6, and a reading of the power-up sequence added R6-1. The last column names the test or run that now covers each row, and says where that part is not built yet. The figures in the failing cases are the reviewers' hand calculations, not simulations, except those of R4-1 to R4-3, R5-1, R5-8 and the measured parts of R5-2 and R5-3, which came from runs of the project's own decks.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high to medium
      - Open, to be handled with the high range, which is not built yet.
      - not built
+   * - R6-1
+     - No document gave a power-up sequence, and RST released before the bias settled made the first counter window wrong.
+     - medium
+     - The datasheet and README give the shortest RST hold after VDD and IBIAS are present.
+     - bias_startup, printed
 
 VCMB under the return-to-zero DACs (R3-4)
 -----------------------------------------

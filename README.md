@@ -121,7 +121,7 @@ signoff/zanscr_core.toml checks the core alone with KLayout's deck and Magic's f
 | VREF | analog input | 1.200 V bench reference, about 0.3 mA |
 | IBIAS | analog input | 10 uA master bias into a diode-connected NMOS |
 | CLK | input | 20 MHz, 50% duty |
-| RST | input | active high, resets the three integrators |
+| RST | input | active high, resets the three integrators, and must be held high for at least 3 us after VDD and IBIAS are present, as a window read before then is not valid |
 | TRIM0 to TRIM4 | input | V_FS code, static, TRIM4 the MSB; code 31 gives the largest full scale |
 | DOUT | output | bit, changes after CLK rises, read on the falling edge of CLK |
 
