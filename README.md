@@ -148,7 +148,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 CI is `.ci/run`, which runs `make setup` and then `make test` under /usr/bin/time. The design machines carry ngspice, Magic, netgen, KLayout, Yosys, OpenROAD with its flow under FLOW_HOME, the SKY130 PDK under PDK_ROOT and `signoff`, which no package registry serves, so set-up checks for them and stops if one is missing.
 
-The CI run of commit 4912b32, from a clean clone with an empty HOME, took 1289 s (21.5 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it) and 135 CPU minutes (7912 s user and 216 s system, from /usr/bin/time around `make test`), within the 30 minutes that CI aims at. The CI run of commit f54b281 had taken 1724 s and 178 CPU minutes on the same machine kind. The cut came from the whole-modulator deck (the trapezoidal method with a 0.5 ns largest step) and from running every ngspice run of the command benches on one thread, which together took the tt dc deck from 638 to 202 s of CPU side by side (doc/failures.rst, "Whole-modulator run cost"); a whole-modulator run simulated 3.4 to 4.0 us a CPU minute in this CI run. The idle bench at four corners is new in this run. No run was made on the project's slower machine kind (AMD EPYC of family 23).
+The CI run of commit 4912b32, from a clean clone with an empty HOME, took 1289 s (21.5 minutes) on 8 cores of an AMD EPYC of family 25 (as lscpu named it) and 135 CPU minutes (7912 s user and 216 s system, from /usr/bin/time around `make test`), within the 30 minutes that CI aims at. The CI run of commit f54b281 had taken 1724 s and 178 CPU minutes on the same machine kind. The cut came from the whole-modulator deck (the trapezoidal method with a 0.5 ns largest step) and from running every ngspice run of the command benches on one thread, which together took the tt dc deck from 638 to 202 s of CPU side by side (doc/failures.rst, "Whole-modulator run cost"); a whole-modulator run simulated 3.4 to 4.0 us a CPU minute in this CI run. The idle bench at four corners is new in this run. The CI run of commit 58aff45, made the same way on 8 cores of the project's slower machine kind (an AMD EPYC of family 23), took 1800 s (30.0 minutes) and 195 CPU minutes (11,541 s user and 183 s system), at the 30 minutes that CI aims at.
 
 `make`, run as a new user would in a clean clone of commit 5709249 with an empty HOME, set up what it needs, built the layout and the model, and printed the dc bench's rows (density error -0.00141, power 1.0067 mW, model difference +0.00391) and the model's (SNDR 70.91 dB, DR 76.73 dB) at tt, with exit status 0. It took 20 minutes, beside a whole `signoff run` on the same 8 cores.
 
