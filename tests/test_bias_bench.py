@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import run_deck as run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias.sp"
@@ -12,16 +12,13 @@ PINS = ("ib1", "ib2", "ib3", "id2", "id3")
 
 def run_deck(tmp_path, errors=None, cell=True, master="10u", swap=("", "")):
     title, body = DECK.read_text().split("\n", 1)
-    head = [title, ".param vdd=1.8"]
+    head = [".param vdd=1.8"]
     if cell:
         settings = {f"{kind}_{pin}": 0.0 for kind in ("off", "slope") for pin in PINS} | (errors or {})
         head += [f".param {name}={value}" for name, value in settings.items()]
         head.append(f".include {STANDIN}")
     body = body.replace("imaster vdd master 10u", f"imaster vdd master {master}").replace(*swap)
-    (tmp_path / "bias.sp").write_text("\n".join(head) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"(?m)^(\w+) = (-?[\d.eE+-]+)\s*$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}, done
+    return run(tmp_path, "bias.sp", title, head, body)
 
 
 def test_exact_ratios_read_zero(tmp_path):

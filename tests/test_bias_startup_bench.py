@@ -1,10 +1,10 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from ngspice_run import run_deck as run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias_startup.sp"
@@ -13,14 +13,10 @@ STANDIN = ROOT / "tests" / "cases" / "bias_startup_standin.spice"
 
 def run_deck(tmp_path, delay=1e-6, tau=0.4e-6, ring=0.0, sign=1, cell=True):
     title, body = DECK.read_text().split("\n", 1)
-    head = [title, ".param vdd=1.8"]
+    head = [".param vdd=1.8"]
     if cell:
         head += [f".param delay_ib1={delay} tau_ib1={tau} ring_ib1={ring} sign_ib1={sign}", f".include {STANDIN}"]
-    (tmp_path / "bias_startup.sp").write_text("\n".join(head) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", "bias_startup.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=60)
-    figures = dict(re.findall(r"(?m)^(\w+) = (-?[\d.eE+-]+)\s*$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}, done
+    return run(tmp_path, "bias_startup.sp", title, head, body)
 
 
 def last_time_outside(delay, tau, ring):

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import run_deck as run
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator_offset.sp"
@@ -11,13 +11,10 @@ STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 
 def run_deck(tmp_path, offset=0.0, width=1e-6, cell=True):
     title, body = DECK.read_text().split("\n", 1)
-    head = [title, ".param vdd=1.8"]
+    head = [".param vdd=1.8"]
     if cell:
         head += [f".param offset_v={offset} width_v={width}", f".include {STANDIN}"]
-    (tmp_path / "offset.sp").write_text("\n".join(head) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"(?m)^(\w+) = (-?[\d.eE+-]+)\s*$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}, done
+    return run(tmp_path, "offset.sp", title, head, body, timeout=120)
 
 
 @pytest.mark.parametrize("offset", [0.037, -0.0213])
