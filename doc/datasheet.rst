@@ -26,7 +26,7 @@ Block diagram
 Operation
 ---------
 
-A positive input current ramps V1 down, V2 up and V3 down, and the quantizer gives D = 1 when V3 is below VCMB. For D = 1 the SCR-DAC removes its charge from the first virtual ground, DAC2 injects into VG2 and DAC3 pulls from VG3, so the ones density is 0.5 + I/(2·I_FS) with I_FS = 750 nA once trimmed. The quantizer decides on the rising edge of CLK, every DAC acts in the second half of the clock, and DOUT is read on the falling edge of CLK. RST resets the three integrators. After power-up RST must be held high for at least 3 us after VDD and IBIAS are present, because IB1 comes within 1% of its final value only 2.80 to 2.96 us after the start of a 100 ns supply ramp (bias_startup, ``signoff sim`` of commit a527a6d at the four corners, slowest at ss_hot), and a counter window read before then is not valid. The electrode is modelled as a current source with 5 pF and 10 MOhm in parallel to a 0.9 V cell potential.
+A positive input current ramps V1 down, V2 up and V3 down, and the quantizer gives D = 1 when V3 is below VCMB. For D = 1 the SCR-DAC removes its charge from the first virtual ground, DAC2 injects into VG2 and DAC3 pulls from VG3, so the ones density is 0.5 + I/(2·I_FS) with I_FS = 750 nA once trimmed. The quantizer decides on the rising edge of CLK, every DAC acts in the second half of the clock, and DOUT is read on the falling edge of CLK. RST resets the three integrators. After power-up RST must be held high for at least 3 us after VDD and IBIAS are present, because IB1 comes within 1% of its final value only 2.80 to 2.96 us after the start of a 100 ns supply ramp (bias_startup, schematic, ``signoff sim`` of commit a527a6d at the four corners, slowest at ss_hot), and a counter window read before then is not valid. The electrode is modelled as a current source with 5 pF and 10 MOhm in parallel to a 0.9 V cell potential.
 
 Ports
 -----

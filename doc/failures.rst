@@ -522,4 +522,4 @@ The first bias cell with its own mismatch drew every one of its 227 PMOS units a
 Bias start-up deck ringing with the trapezoidal rule
 ----------------------------------------------------
 
-The first run of benches/bias_startup.sp at tt used ngspice's default trapezoidal rule, and IB1 rang from one 10 ns step to the next by 0.7 to 1% of its value up to the end of the 10 us run. Its mean over the last 2 us was right (9.9957 uA, as with Gear), but the ringing held the error near 1%, so the 1% time read 3.44 us. With the Gear method the ringing is gone (IB1 moves by less than 1e-7 of its value from 8 to 10 us) and the time reads 2.817 us. At tt the deck's 10 ns step moved it by 0.7 ns against a 1 ns step, and ``make convergence`` now runs the deck at half its step.
+The first run of benches/bias_startup.sp at tt, on the schematic, used ngspice's default trapezoidal rule, and IB1 rang from one 10 ns step to the next by 0.7 to 1% of its value up to the end of the 10 us run. Its mean over the last 2 us was right (9.9957 uA, as with Gear), but the ringing held the error near 1%, so the 1% time read 3.44 us. With the Gear method the ringing is gone (IB1 moves by less than 1e-7 of its value from 8 to 10 us) and the time reads 2.817 us. At tt the deck's 10 ns step moved it by 0.7 ns against a 1 ns step, and ``make convergence`` now runs the deck at half its step.
